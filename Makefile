@@ -1,0 +1,47 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+UNITS := u6 u8
+
+.PHONY: all layouts netlist test signoff sample-switch clean
+
+all: layouts
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+layouts: $(VENV)/installed
+	for unit in $(UNITS); do $(PY) -m cdac.build $$unit || exit 1; done
+
+# rewrites the committed schematics from the sizing plan
+netlist: $(VENV)/installed
+	$(PY) -m cdac.schematics
+
+# our own connectivity check stands in for lvs on cells with no device
+test: all
+	$(PY) -m pytest -q
+	for unit in $(UNITS); do \
+	  for gds in build/$$unit/gds/via_*.gds build/$$unit/gds/strap_*.gds; do \
+	    $(PY) -m tiles.checks connected $$gds $$(basename $$gds .gds) || exit 1; \
+	  done; \
+	done
+
+signoff: all
+	signoff run signoff/cdac.toml
+	signoff run signoff/cdac.toml -D unit=u8
+
+clean:
+	rm -rf build
+
+# case 2 of the second plan review: VIN switch sampling near 1 V at ss -40 C
+STUDY := build/study/sample_switch
+sample-switch:
+	mkdir -p $(STUDY)
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(STUDY)/.spiceinit
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss" > $(STUDY)/header.spice
+	cp benches/sample_switch.sp $(STUDY)/
+	cd $(STUDY) && OMP_NUM_THREADS=1 ngspice -b sample_switch.sp > run.log 2>&1
+	grep '^vin = ' $(STUDY)/run.log

@@ -1,0 +1,1 @@
+"""The 8-bit split-capacitor CDAC built from the tiles."""

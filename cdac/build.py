@@ -1,0 +1,33 @@
+"""Draw every signed-off cell of one unit variant into build/UNIT/gds."""
+
+import argparse
+from pathlib import Path
+
+from tiles import mim_unit, strap, via_stack
+
+from . import plan
+
+
+def cells(unit):
+    side = plan.unit_size(unit)
+    drawn = [mim_unit(side, side, pad=plan.PAD, name=f"mim_unit_{unit}")]
+    drawn += [via_stack(*values, name=name) for name, values in plan.VIA_STACKS.items()]
+    drawn += [strap(*values, name=name) for name, values in plan.STRAPS.items()]
+    return drawn
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("unit", choices=sorted(plan.UNITS))
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+
+    # draw all before writing any, so a rule error leaves nothing behind
+    drawn = cells(args.unit)
+    for cell in drawn:
+        cell.write_gds(args.out / args.unit / "gds" / f"{cell.name}.gds")
+    print(f"{args.unit}: wrote {len(drawn)} cells to {args.out / args.unit / 'gds'}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,204 @@
+Design review findings
+======================
+
+The plan of the CDAC was read against the specification before any design work, and
+every finding was checked against the kit and the charge equations before the plan
+changed. The table keeps one row per finding, with the case that fails, its fix and
+the test or run that now covers it. Where the part does not exist yet, the row says
+"not built yet" and the part has its row in ``signoff/pending``.
+
+A second reading of the plan raised three more cases (S1 to S3 below). Each was tried
+with the shortest calculation or simulation that could show it. All three hold.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - On the first 49-code set (carries and codes 0, 1, 254, 255), bit 2 drawn from
+       3 units shows only 0.13 LSB of INL and 0.07 LSB of DNL, because every other
+       LSB-side unit grows by 16/15. The full sweep shows INL -0.80 at code 4 and
+       DNL -1.0 at step 3 to 4.
+     - high
+     - The short code set reads the first and last 17 codes (0 to 16 and 239 to 255)
+       besides the carries.
+     - not built yet (the vxx bench, its code-set test and the 4C fault)
+   * - R2
+     - With every bottom plate sampling and VCM = 0.9 V, MID swings from -0.26 V to
+       1.96 V in a conversion, and the reset nfet leaks about 12 nA per um at ff 85 C.
+     - medium
+     - Only the MSB side samples, the LSB-side plates sit at VSS while SAMP is high,
+       VCM is 0.6 V and the input gain is 240/255. MID then stays within
+       VCM - 0.04 V and VCM + 1.16 V.
+     - not built yet (the convert bench at 66 mV and 1.2 V, ff 85 C and ss -40 C)
+   * - R3
+     - A capacitance c from MID to TOP acts on the carries like alpha - 15c/Cu, so
+       0.57 fF on u6 costs 0.1 LSB of prediction error. A reader of capacitors alone
+       also misses the reset nfet's drain on MID.
+     - high
+     - Every systematic error other than alpha is held below 0.05 LSB (at most 0.28 fF
+       from MID to TOP on u6, the same top-plate metal on every unit, a settling
+       residue under 0.01 LSB), and alpha adds the device capacitance on MID from an
+       operating point of the extracted netlist.
+     - not built yet (the parasitics bench, its coupling test and the
+       inl_prediction row)
+   * - R4
+     - Magic does not let capm shield met4 from met3, so a 1 um met4 strap across a
+       6 um plate adds 1.4 fF to that unit. A strap over bit 7 and none over bit 6
+       moves the major carry by about 2 LSB.
+     - high
+     - The same met4 pad on every active unit and Cs, joins only in the channels
+       between plates, MID never over a dummy or a TOP unit. The unit tile carries a
+       1.5 um pad on a 3 x 3 via3 array at its centre.
+     - The unit tile's pad is fixed by ``tests/test_tiles.py``. The per-bit coupling
+       test and the dnl row are not built yet.
+   * - R5
+     - A 0.5 um met2 route of an LSB-side bit under Cs couples about 0.9 fF into TOP,
+       which moves that bit by 0.19 LSB on u6.
+     - medium
+     - No bottom-plate route under Cs, and a VSS met2 plate beneath it.
+     - not built yet (the array's route check and the per-bit coupling test)
+   * - R6
+     - A 4 um unit (34.4 fF at tt, 29.3 fF at ff) gives alpha 0.17 to 0.34 at ff and
+       an INL sum of 0.51 to 0.83 LSB, against the same table.
+     - high
+     - The second variant is u8 (8 x 8 um, 132.8 fF), with a budget of its own.
+     - Both signoff runs in ``.ci/run`` (cdac-u6 and cdac-u8) sign off the unit
+       tile at its variant's size. The rows that close the budget are not built yet.
+   * - R7
+     - The cap corners move density and edge bias together, so a 6 um unit is +15%
+       and -14%, not 11%. Alpha at ff is 1.16 times typical, and the INL row fails
+       only above alpha 0.586, so metal that just passes alpha 0.5 leaves the inl
+       half of the fault uncaught.
+     - medium
+     - Alpha is budgeted at ff, and the alpha fault adds metal in unit areas so that
+       alpha passes 0.8 on both variants.
+     - The corner figures of the unit are held to ngspice at tt, high and low cap by
+       ``tests/test_mim_model.py``. The two alpha fault entries are not built yet.
+   * - R8
+     - One signoff run needed 95 to 104 ngspice runs, and two variants on a 2-core
+       machine took more than 60 minutes.
+     - high
+     - The prediction and correction figures come from the vxx run's post script, one
+       extracted short vxx run is budgeted at 15 s, and CI has a 2-core budget.
+     - The run times of each landing are recorded in its closing note. The benches
+       are not built yet.
+   * - R9
+     - One committed LEF cannot match both variants' geometry, and one Verilog-A model
+       cannot carry both variants' weights.
+     - medium
+     - Every path that follows the variant holds ``$unit``.
+     - ``signoff/cdac.toml`` names cells and layouts by ``$unit``. The LEF and
+       Verilog-A views and their rebuilt check are not built yet.
+   * - R10
+     - At ss -40 C a 1 um transmission gate measures 53 kOhm at 0.9 V and 169 kOhm
+       at 1.0 V, because the pfet has only 0.16 V of overdrive at VREF.
+     - medium
+     - VCM is 0.6 V through nfets, and the VIN and VREF gates are sized from their
+       on-resistance over 0 to 1.2 V at ss -40 C.
+     - not built yet (the transmission-gate on-resistance bench and the settle bench)
+   * - R11
+     - V_0 is 0, so the relative model error at code 0 is 0/0.
+     - low
+     - Relative error for codes 1 to 255, and code 0 within 1e-4 of an LSB.
+     - not built yet (the model bench and its test)
+   * - R12
+     - The settle bench never runs code 255, so it cannot form an LSB from its own
+       run.
+     - low
+     - The settle bench uses VREF/255.
+     - not built yet (the settle bench and its measurement test)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After SAMP falls, driving code 0 (DN[7:0] high) before the MSB trial takes TOP
+       to 0.6 - (240/255) 1.2 = -0.53 V at VIN = 1.2 V. The reset nfet then sees
+       0.53 V of gate-source voltage and a forward-biased drain junction, and at
+       ff 85 C the sample leaks away. Going straight to code 128 gives +0.07 V.
+     - high
+     - A driving rule of the block: after SAMP falls, DP[7] rises first, then
+       DN[6:4], and code 0 is never applied between sampling and the MSB trial
+       (``doc/cdac8.rst``). The convert bench drives this order and prints TOP's
+       minimum and the final code.
+     - not built yet (the convert bench and its own rows)
+   * - S2
+     - Sampling 1.05 V after 0 V through an 8 um pair onto bit 7 at ss -40 C takes
+       55 ns to come within 0.5 LSB, and after 30 ns the plate is still 17 mV short.
+       No bench samples between 0.9 and 1.05 V, and no sampling time is stated.
+     - high
+     - The VIN switch is sized together with a stated minimum SAMP time, and the
+       convert bench samples 0.9 to 1.1 V after 0 V at ss -40 C, with a row of our
+       own that holds the sampling error below 0.5 LSB.
+     - ``make sample-switch`` shows the case on the schematic. The convert runs and
+       the row are not built yet.
+   * - S3
+     - With TOP's parasitic beta Cu, V_01 = Vref/((16 + alpha)(16 + beta) - 1), so
+       the method of section 4.4 returns about alpha + beta. At alpha 0.1 and
+       beta 0.2 it returns 0.30, while the raw INL is 0.088 LSB, so the correction
+       works with three times the true alpha and can make INL worse while passing
+       the 0.25 LSB row. A comparator load on the chip raises beta further.
+     - medium
+     - Alpha for the correction is taken from the end points of the same run,
+       alpha = ((V_255 - V_0)/(V_01 - V_0) - 255)/15, in which beta and the reset
+       offset cancel. The paper's own method stays in the charge model's tests.
+     - not built yet (the vxx post script and its test with a TOP parasitic)
+
+Notes on the second reading
+---------------------------
+
+S1 follows from the plan's own charge relation, TOP = VCM + V_dac - (240/255) VIN,
+with V_dac = 0. The block does not exist yet, so no simulation was run.
+
+S2 was simulated with ``make sample-switch`` (``benches/sample_switch.sp``): one
+nfet_01v8 and one pfet_01v8, each 8 um by 0.15 um, charging 8 x 87 fF from 0 V at
+ss -40 C. Time from SAMP to within 0.5 LSB of the input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN (V)
+     - 0.9
+     - 0.95
+     - 1.0
+     - 1.05
+     - 1.1
+     - 1.2
+   * - 8 um pair (ns)
+     - 6.1
+     - 15.9
+     - 43.3
+     - 54.7
+     - 32.4
+     - 11.2
+
+With 16 um devices the worst case, again at 1.05 V, took 28.6 ns. As a hand check,
+the design review's 169 kOhm for a 1 um pair at 1.0 V gives 21 kOhm for 8 um, so
+tau = 21 kOhm x 696 fF = 14.7 ns. The nfet brings the plate to about 0.93 V at once,
+and the remaining 70 mV falls to 2.35 mV in ln(70/2.35) = 3.4 tau, or 50 ns, against
+the 43 ns simulated at 1.0 V.
+
+S3 follows from the two node equations of the split array with Cp = alpha Cu on MID
+and beta Cu on TOP. For a code with m on the MSB side and n on the LSB side,
+V = (m (16 + alpha) + n) Vref / ((16 + alpha)(16 + beta) - 1). Beta enters only the
+denominator, so it scales the gain and cancels in (V_255 - V_0)/(V_01 - V_0) =
+255 + 15 alpha. The figures above (0.088 LSB raw INL, 0.301 from section 4.4 and
+0.100 from the end points) were computed from this expression at every code.

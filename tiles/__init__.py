@@ -1,0 +1,8 @@
+"""Reusable SKY130 layout tiles drawn with gdstk."""
+
+from .cell import Cell, Device, Pin
+from .kit import RuleError
+from .mim import mim_capacitance, mim_unit
+from .vias import strap, via_stack
+
+__all__ = ["Cell", "Device", "Pin", "RuleError", "mim_capacitance", "mim_unit", "strap", "via_stack"]

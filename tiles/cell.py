@@ -1,0 +1,105 @@
+"""The Cell that every tile returns."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from .kit import LAYERS, METALS, to_nm, um
+
+
+@dataclass(frozen=True)
+class Pin:
+    net: str
+    layer: str
+    rect: tuple  # x0, y0, x1, y1 in nm
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nets: tuple
+    model: str
+    params: tuple  # (key, value) pairs
+
+    def card(self):
+        values = " ".join(f"{key}={value:g}" for key, value in self.params)
+        return f"{self.name} {' '.join(self.nets)} {self.model} {values}"
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: tuple
+    devices: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    shapes: list = field(default_factory=list)  # (layer, x0, y0, x1, y1) in nm
+
+    def add(self, layer, x0, y0, x1, y1):
+        if layer not in LAYERS:
+            raise ValueError(f"bad layer {layer!r}")
+        for value in (x0, y0, x1, y1):
+            to_nm(f"{layer} edge", um(value))
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty {layer} rectangle {(x0, y0, x1, y1)}")
+        self.shapes.append((layer, x0, y0, x1, y1))
+
+    def add_pin(self, net, layer, x0, y0, x1, y1):
+        if net not in self.ports:
+            raise ValueError(f"pin {net} is not a port of {self.name}")
+        self.pins.append(Pin(net, layer, (x0, y0, x1, y1)))
+
+    def bbox(self):
+        xs0, ys0, xs1, ys1 = zip(*(shape[1:] for shape in self.shapes))
+        return min(xs0), min(ys0), max(xs1), max(ys1)
+
+    def area_nm2(self, layer):
+        return sum((x1 - x0) * (y1 - y0) for name, x0, y0, x1, y1 in self.shapes if name == layer)
+
+    def layers(self):
+        return sorted({shape[0] for shape in self.shapes})
+
+    # views
+
+    def gds_cell(self):
+        cell = gdstk.Cell(self.name)
+        for name, x0, y0, x1, y1 in self.shapes:
+            number, datatype = LAYERS[name].drawing
+            cell.add(gdstk.rectangle((um(x0), um(y0)), (um(x1), um(y1)), layer=number, datatype=datatype))
+        for pin in self.pins:
+            x0, y0, x1, y1 = pin.rect
+            number, datatype = LAYERS[pin.layer].pin
+            cell.add(gdstk.rectangle((um(x0), um(y0)), (um(x1), um(y1)), layer=number, datatype=datatype))
+            number, texttype = LAYERS[pin.layer].label
+            centre = (um((x0 + x1) // 2 // 5 * 5), um((y0 + y1) // 2 // 5 * 5))
+            cell.add(gdstk.Label(pin.net, centre, layer=number, texttype=texttype))
+        return cell
+
+    def write_gds(self, path):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.gds_cell())
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(path)
+
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [device.card() for device in self.devices]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def lef_data(self):
+        """Size, pins by net and obstructions by layer, in um, for a LEF abstract."""
+        x0, y0, x1, y1 = self.bbox()
+        pins = {}
+        for pin in self.pins:
+            px0, py0, px1, py1 = pin.rect
+            pins.setdefault(pin.net, []).append((pin.layer, um(px0 - x0), um(py0 - y0), um(px1 - x0), um(py1 - y0)))
+        obstructions = {}
+        for layer in self.layers():
+            if layer in METALS:
+                boxes = [shape[1:] for shape in self.shapes if shape[0] == layer]
+                bx0, by0, bx1, by1 = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                                      max(b[2] for b in boxes), max(b[3] for b in boxes))
+                obstructions[layer] = (um(bx0 - x0), um(by0 - y0), um(bx1 - x0), um(by1 - y0))
+        return {"size": (um(x1 - x0), um(y1 - y0)), "pins": pins, "obstructions": obstructions}

@@ -1,0 +1,74 @@
+# babka-tiles
+
+Reusable SKY130 layout tiles, drawn in Python with gdstk and signed off one by one,
+for the small SAR converter that our sensor chips share. The tiles are proved on the
+converter's 8-bit split-capacitor CDAC (`cdac8`), so a new tapeout places tested
+tiles instead of drawing the array again.
+
+Every tile is a Python function that returns a `Cell`: the drawn shapes on the 5 nm
+grid, its pins (net, layer and rectangle), its SPICE subcircuit and the data for a
+LEF abstract. A request that breaks a design rule or leaves the grid raises an error
+that names the rule as the kit's DRC deck does (`capm.1: capm w = 0.995 um, under
+1.0 um`), and nothing is written.
+
+## What is built
+
+| Tile | Function | Signed-off cells |
+|---|---|---|
+| MIM unit | `tiles.mim_unit(w, l, pad)` | `mim_unit_u6` (6 x 6 um), `mim_unit_u8` (8 x 8 um) |
+| Via stack | `tiles.via_stack(bottom, top, width, height)` | `via_li1_met5`, `via_met2_met4` |
+| Strap | `tiles.strap(bottom, top, width, length)` | `strap_met1_met2`, `strap_met3_met4` |
+
+`tiles.mim_capacitance(w, l, cap)` gives one unit's capacitance and relative mismatch
+sigma from the kit's model at the nominal, high or low cap corner. The benches read
+Cu from it.
+
+The block, the other tiles and the benches are not built yet. `signoff/pending` lists
+every row and part of the specification that is still open, and `doc/cdac8.rst` holds
+the rules that the block will be driven by.
+
+## Set-up
+
+The project needs Python 3.11 or newer, GNU make, ngspice, Magic, Netgen and KLayout,
+the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`.
+
+```
+make          # Python packages into build/venv, every layout into build/UNIT/gds
+make test     # the tests, then our connectivity check on every via stack and strap
+```
+
+`make netlist` rewrites the committed schematics under `netlist/` from the sizing
+plan, and `make sample-switch` runs the schematic-level sampling study of
+`doc/design_review.rst`. Every Python package of the plan (gdstk, numpy, scipy,
+sympy, jinja2, pytest) is installed from PyPI under its own name, so none is
+replaced.
+
+## Sign-off
+
+`signoff` is the project's sign-off command, and the project cannot be signed off
+without it. `make signoff` runs it on both unit variants:
+
+```
+signoff run signoff/cdac.toml               # cdac-u6
+signoff run signoff/cdac.toml -D unit=u8    # cdac-u8
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`. `signoff/cdac.limits.toml` is
+an exact copy of the locked specification and is never edited here.
+
+`.ci/run` installs what it needs, runs `make` and `make test`, both sign-off runs,
+and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `tiles/` | the tiles, the `Cell` class, the kit's layers and rules, our own layout checks |
+| `cdac/` | sizing plan, layout build, schematic writer |
+| `netlist/` | committed schematics, each naming its generator in its first line |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
+| `tests/` | pytest tests |
+| `doc/` | the block's rules and the design review table |
+| `build/` | everything built, never committed |
