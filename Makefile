@@ -36,7 +36,7 @@ signoff: all
 clean:
 	rm -rf build
 
-# case 2 of the second plan review: VIN switch sampling near 1 V at ss -40 C
+# VIN switch sampling near 1 V at ss -40 C (row S2 of doc/design_review.rst)
 STUDY := build/study/sample_switch
 sample-switch:
 	mkdir -p $(STUDY)

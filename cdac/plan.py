@@ -2,7 +2,8 @@
 
 UNITS = {"u6": 6.0, "u8": 8.0}
 
-# met4 pad over every active unit, as small as the 3 x 3 via3 array allows
+# the same met4 pad on every active unit; 1.5 um on 3 x 3 via3 puts 0.17 fF from
+# top plate to substrate in Magic's extraction, where a full 6 um pad puts 0.87 fF
 PAD = 1.5
 
 # name: (bottom, top, width, height) in um

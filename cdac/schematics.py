@@ -1,8 +1,7 @@
-"""Write the committed schematics under netlist/ from the sizing plan.
+"""Write the committed schematics under netlist/ from the sizing plan."""
 
-The layout code is not used here, so that LVS holds the drawn tiles to an
-independent statement of what they should contain.
-"""
+# The tiles are not imported here, so that LVS compares the drawn cells with a
+# statement of their contents that the layout code did not write.
 
 import argparse
 from pathlib import Path
@@ -37,7 +36,7 @@ def schematics():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("netlist"))
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)

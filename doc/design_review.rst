@@ -71,8 +71,9 @@ Plan review
        an INL sum of 0.51 to 0.83 LSB, against the same table.
      - high
      - The second variant is u8 (8 x 8 um, 132.8 fF), with a budget of its own.
-     - Both signoff runs in ``.ci/run`` (cdac-u6 and cdac-u8) sign off the unit
-       tile at its variant's size. The rows that close the budget are not built yet.
+     - Both signoff runs in ``.ci/run`` (cdac-u6 and cdac-u8) pass drc, lvs and pex
+       on the unit tile at its variant's size. The rows that close the budget are
+       not built yet.
    * - R7
      - The cap corners move density and edge bias together, so a 6 um unit is +15%
        and -14%, not 11%. Alpha at ff is 1.16 times typical, and the INL row fails

@@ -4,7 +4,9 @@ import gdstk
 import pytest
 
 from tiles import RuleError, mim_unit, strap, via_stack
-from tiles.kit import to_nm
+from tiles.cell import Cell
+from tiles.kit import CUTS, to_nm
+from tiles.vias import cut_array
 
 
 def rule_of(call):
@@ -145,3 +147,15 @@ def test_grid_conversion():
     assert to_nm("x", 6) == 6000
     with pytest.raises(RuleError):
         to_nm("x", 0.0025)
+
+
+@pytest.mark.parametrize("layer, width, name", [
+    ("via3", 375, "via3.5"),  # met3's enclosure is the larger
+    ("via4", 1415, "m5.3"),  # met5's enclosure is the larger
+])
+def test_cut_array_names_the_larger_enclosure(layer, width, name):
+    (cut,) = [cut for cut in CUTS if cut.layer == layer]
+    with pytest.raises(RuleError) as caught:
+        cut_array(Cell("box", ("A",)), cut, 0, 0, width, width)
+    assert caught.value.rule == name
+    assert cut_array(Cell("box", ("A",)), cut, 0, 0, width + 5, width + 5) == 1

@@ -1,9 +1,4 @@
-"""Our own layout checks, run on a written GDS.
-
-connected: every conductor shape is joined to a port label, and each port
-name lies on exactly one net. It stands in for LVS on cells that hold no
-device, which signoff's lvs does not take.
-"""
+"""Our own layout checks, run on a written GDS."""
 
 import argparse
 import sys
@@ -49,10 +44,10 @@ class Nets:
                 self.polygons.append((layer, merged))
                 self.parent.append(len(self.parent))
         self.cuts = {cut.layer: shapes.get(cut.layer, []) for cut in CUTS}
-        self.labels = [label for label in cell.get_labels() if self._label_layer(label)]
+        self.labels = [label for label in cell.get_labels() if self.label_layer(label)]
 
     @staticmethod
-    def _label_layer(label):
+    def label_layer(label):
         for layer in [*METALS, "capm"]:
             if LAYERS[layer].label and (label.layer, label.texttype) == LAYERS[layer].label:
                 return layer
@@ -92,7 +87,12 @@ class Nets:
 
 
 def connected(path, name):
-    """Faults of connectivity, as lines; an empty list is a pass."""
+    """Faults of connectivity, as lines; an empty list is a pass.
+
+    Every conductor shape must join a port label, and each port name must lie on
+    exactly one net. This stands in for LVS on cells that hold no device, which
+    signoff's lvs does not take.
+    """
     nets = Nets(read_cell(path, name))
     if not nets.polygons:
         raise CheckError(f"{name} holds no conductor shape")
@@ -102,7 +102,7 @@ def connected(path, name):
 
     owner = {}
     for label in nets.labels:
-        layer = nets._label_layer(label)
+        layer = nets.label_layer(label)
         hits = nets.under(layer, label.origin)
         if not hits:
             faults.append(f"label {label.text} at {label.origin} lies on no {layer} shape")

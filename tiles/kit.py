@@ -97,8 +97,6 @@ RULES = _rules(
     ("via4.4", 190, "met4 enclosure of via4"),
     ("m5.3", 310, "met5 enclosure of via4"),
     ("capm.1", 1000, "capm width"),
-    ("capm.2a", 840, "capm spacing"),
-    ("capm.2b", 1200, "bottom plate to bottom plate"),
     ("capm.3", 140, "met3 enclosure of capm"),
     ("capm.4", 140, "capm enclosure of via3"),
 )

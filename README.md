@@ -40,8 +40,10 @@ make test     # the tests, then our connectivity check on every via stack and st
 `make netlist` rewrites the committed schematics under `netlist/` from the sizing
 plan, and `make sample-switch` runs the schematic-level sampling study of
 `doc/design_review.rst`. Every Python package of the plan (gdstk, numpy, scipy,
-sympy, jinja2, pytest) is installed from PyPI under its own name, so none is
-replaced.
+sympy, jinja2, pytest) is served by PyPI under its own name, so none is replaced.
+sympy and scipy (extra `model`) and jinja2 (extra `datasheet`) are declared in
+`pyproject.toml` and join `make`'s install when the charge model and the datasheet
+writer that import them are built.
 
 ## Sign-off
 
