@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from .kit import LAYERS, METALS, to_nm, um
+from .kit import GRID_NM, LAYERS, METALS, to_nm, um
 
 
 @dataclass(frozen=True)
@@ -71,7 +71,7 @@ class Cell:
             number, datatype = LAYERS[pin.layer].pin
             cell.add(gdstk.rectangle((um(x0), um(y0)), (um(x1), um(y1)), layer=number, datatype=datatype))
             number, texttype = LAYERS[pin.layer].label
-            centre = (um((x0 + x1) // 2 // 5 * 5), um((y0 + y1) // 2 // 5 * 5))
+            centre = (um((x0 + x1) // 2 // GRID_NM * GRID_NM), um((y0 + y1) // 2 // GRID_NM * GRID_NM))
             cell.add(gdstk.Label(pin.net, centre, layer=number, texttype=texttype))
         return cell
 

@@ -3,7 +3,7 @@
 import math
 
 from .cell import Cell, Device
-from .kit import RuleError, cut_between, rule, to_nm, um
+from .kit import GRID_NM, RuleError, cut_between, rule, to_nm, um
 from .vias import check_metal, cut_array
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -43,12 +43,11 @@ def mim_unit(w, l, pad=1.5, name=None):
     cell = Cell(name or f"mim_unit_{w:g}x{l:g}".replace(".", "p"), ("TOP", "BOT"))
     margin = rule("capm.3")
     plate = (0, 0, w_nm + 2 * margin, l_nm + 2 * margin)
-    check_metal("met3", plate[2], plate[3])
     cell.add("met3", *plate)
     cell.add("capm", margin, margin, margin + w_nm, margin + l_nm)
 
-    px = margin + (w_nm - pad_nm) // 2 // 5 * 5
-    py = margin + (l_nm - pad_nm) // 2 // 5 * 5
+    px = margin + (w_nm - pad_nm) // 2 // GRID_NM * GRID_NM
+    py = margin + (l_nm - pad_nm) // 2 // GRID_NM * GRID_NM
     cell.add("met4", px, py, px + pad_nm, py + pad_nm)
 
     # cuts keep via3.5 from the pad edge and capm.4 from the capm edge
@@ -56,7 +55,7 @@ def mim_unit(w, l, pad=1.5, name=None):
     inset = rule("capm.4") - rule("via3.5")
     region = (max(px, margin + inset), max(py, margin + inset),
               min(px + pad_nm, margin + w_nm - inset), min(py + pad_nm, margin + l_nm - inset))
-    cut_array(cell, via3, *region, margin=rule("via3.5"), margin_rule="via3.5")
+    cut_array(cell, via3, *region, margin_rule="via3.5")
 
     cell.add_pin("TOP", "met4", px, py, px + pad_nm, py + pad_nm)
     cell.add_pin("BOT", "met3", 0, 0, margin, plate[3])

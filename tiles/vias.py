@@ -12,19 +12,14 @@ def check_metal(layer, width, height):
         raise RuleError(area_rule, f"{layer} area {width * height / 1e6:g} um2, under {rule(area_rule) / 1e6:g} um2")
 
 
-def enclosure(cut):
-    return max(rule(name) for name in (cut.enclosure_below, cut.enclosure_above) if name)
-
-
-def cut_array(cell, cut, x0, y0, x1, y1, margin=None, margin_rule=None):
-    """The largest array of cuts inside the box less its margin; returns the count.
+def cut_array(cell, cut, x0, y0, x1, y1, margin_rule=None):
+    """The largest array of cuts inside the box less a margin; returns the count.
 
     The margin defaults to the larger enclosure of the cut by its two metals.
     """
-    if margin is None:
-        margin = enclosure(cut)
+    if margin_rule is None:
         margin_rule = max((name for name in (cut.enclosure_below, cut.enclosure_above) if name), key=rule)
-    size, space = rule(cut.size), rule(cut.space)
+    margin, size, space = rule(margin_rule), rule(cut.size), rule(cut.space)
     counts = []
     for low, high in ((x0, x1), (y0, y1)):
         room = high - low - 2 * margin
