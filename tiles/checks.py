@@ -111,8 +111,8 @@ def connected(path, name):
     for text, roots in sorted(owner.items()):
         if len(roots) > 1:
             faults.append(f"port {text} lies on {len(roots)} separate nets")
-    labelled = set().union(*owner.values()) if owner else set()
-    if len({root for roots in owner.values() for root in roots}) < sum(map(len, owner.values())):
+    labelled = set().union(*owner.values())
+    if len(labelled) < sum(map(len, owner.values())):
         faults.append("two port names share one net")
     for index, (layer, polygon) in enumerate(nets.polygons):
         if nets.find(index) not in labelled:
