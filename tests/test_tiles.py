@@ -159,3 +159,9 @@ def test_cut_array_names_the_larger_enclosure(layer, width, name):
         cut_array(Cell("box", ("A",)), cut, 0, 0, width, width)
     assert caught.value.rule == name
     assert cut_array(Cell("box", ("A",)), cut, 0, 0, width + 5, width + 5) == 1
+
+
+@pytest.mark.parametrize("edge", [1002, 1000.0, "1000"])
+def test_cell_refuses_edges_off_the_grid_or_not_in_nm(edge):
+    with pytest.raises(ValueError):
+        Cell("box", ("A",)).add("met2", 0, 0, edge, 1000)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from .kit import GRID_NM, LAYERS, METALS, to_nm, um
+from .kit import GRID_NM, LAYERS, METALS, half_on_grid, um
 
 
 @dataclass(frozen=True)
@@ -39,7 +39,8 @@ class Cell:
         if layer not in LAYERS:
             raise ValueError(f"bad layer {layer!r}")
         for value in (x0, y0, x1, y1):
-            to_nm(f"{layer} edge", um(value))
+            if not isinstance(value, int) or value % GRID_NM:
+                raise ValueError(f"{layer} edge {value!r} is not a whole number of nm on the grid")
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"empty {layer} rectangle {(x0, y0, x1, y1)}")
         self.shapes.append((layer, x0, y0, x1, y1))
@@ -71,7 +72,7 @@ class Cell:
             number, datatype = LAYERS[pin.layer].pin
             cell.add(gdstk.rectangle((um(x0), um(y0)), (um(x1), um(y1)), layer=number, datatype=datatype))
             number, texttype = LAYERS[pin.layer].label
-            centre = (um((x0 + x1) // 2 // GRID_NM * GRID_NM), um((y0 + y1) // 2 // GRID_NM * GRID_NM))
+            centre = (um(half_on_grid(x0 + x1)), um(half_on_grid(y0 + y1)))
             cell.add(gdstk.Label(pin.net, centre, layer=number, texttype=texttype))
         return cell
 

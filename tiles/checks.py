@@ -9,6 +9,10 @@ import gdstk
 from .kit import CUTS, LAYERS, METALS
 
 
+CONDUCTORS = (*METALS, "capm")
+LABELS = {LAYERS[layer].label: layer for layer in CONDUCTORS if LAYERS[layer].label}
+
+
 class CheckError(Exception):
     pass
 
@@ -33,13 +37,13 @@ class Nets:
     def __init__(self, cell):
         self.polygons = []  # (layer name, gdstk polygon)
         self.parent = []
-        conductors = [*METALS, "capm"]
+        names = {LAYERS[layer].drawing: layer for layer in [*CONDUCTORS, *(cut.layer for cut in CUTS)]}
         shapes = {}
         for polygon in cell.get_polygons():
-            for layer in conductors + [cut.layer for cut in CUTS]:
-                if (polygon.layer, polygon.datatype) == LAYERS[layer].drawing:
-                    shapes.setdefault(layer, []).append(polygon)
-        for layer in conductors:
+            layer = names.get((polygon.layer, polygon.datatype))
+            if layer:
+                shapes.setdefault(layer, []).append(polygon)
+        for layer in CONDUCTORS:
             for merged in gdstk.boolean(shapes.get(layer, []), [], "or"):
                 self.polygons.append((layer, merged))
                 self.parent.append(len(self.parent))
@@ -48,10 +52,7 @@ class Nets:
 
     @staticmethod
     def label_layer(label):
-        for layer in [*METALS, "capm"]:
-            if LAYERS[layer].label and (label.layer, label.texttype) == LAYERS[layer].label:
-                return layer
-        return None
+        return LABELS.get((label.layer, label.texttype))
 
     def find(self, index):
         while self.parent[index] != index:

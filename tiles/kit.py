@@ -165,3 +165,8 @@ def to_nm(name, value):
 
 def um(nm):
     return nm / 1000
+
+
+def half_on_grid(nm):
+    """Half a length, rounded down to the grid, for centring one shape in another."""
+    return nm // 2 // GRID_NM * GRID_NM

@@ -3,7 +3,7 @@
 import math
 
 from .cell import Cell, Device
-from .kit import GRID_NM, RuleError, cut_between, rule, to_nm, um
+from .kit import RuleError, cut_between, half_on_grid, rule, to_nm, um
 from .vias import check_metal, cut_array
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -46,8 +46,8 @@ def mim_unit(w, l, pad=1.5, name=None):
     cell.add("met3", *plate)
     cell.add("capm", margin, margin, margin + w_nm, margin + l_nm)
 
-    px = margin + (w_nm - pad_nm) // 2 // GRID_NM * GRID_NM
-    py = margin + (l_nm - pad_nm) // 2 // GRID_NM * GRID_NM
+    px = margin + half_on_grid(w_nm - pad_nm)
+    py = margin + half_on_grid(l_nm - pad_nm)
     cell.add("met4", px, py, px + pad_nm, py + pad_nm)
 
     # cuts keep via3.5 from the pad edge and capm.4 from the capm edge

@@ -1,7 +1,7 @@
 """Via stacks and straps between any two of li1 to met5."""
 
 from .cell import Cell
-from .kit import GRID_NM, METAL_RULES, METALS, RuleError, cut_between, metal, rule, to_nm, um
+from .kit import METAL_RULES, METALS, RuleError, cut_between, half_on_grid, metal, rule, to_nm, um
 
 
 def check_metal(layer, width, height):
@@ -30,7 +30,7 @@ def cut_array(cell, cut, x0, y0, x1, y1, margin_rule=None):
     starts = []
     for (low, high), count in zip(((x0, x1), (y0, y1)), counts):
         span = count * size + (count - 1) * space
-        starts.append(low + margin + (high - low - 2 * margin - span) // 2 // GRID_NM * GRID_NM)
+        starts.append(low + margin + half_on_grid(high - low - 2 * margin - span))
     pitch = size + space
     for column in range(counts[0]):
         for row in range(counts[1]):
