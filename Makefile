@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 UNITS := u6 u8
 
-.PHONY: all layouts netlist test signoff sample-switch clean
+.PHONY: all layouts netlist test model-bench signoff sample-switch clean
 
 all: layouts
 
@@ -23,11 +23,16 @@ netlist: $(VENV)/installed
 # our own connectivity check stands in for lvs on cells with no device
 test: all
 	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory model-bench
 	for unit in $(UNITS); do \
 	  for gds in build/$$unit/gds/via_*.gds build/$$unit/gds/strap_*.gds; do \
 	    $(PY) -m tiles.checks connected $$gds $$(basename $$gds .gds) || exit 1; \
 	  done; \
 	done
+
+# the charge model against ngspice on the plan's array, ideal capacitors
+model-bench: $(VENV)/installed
+	env -u SIGNOFF_NETLIST $(PY) benches/model.py --dir build/bench/model
 
 signoff: all
 	signoff run signoff/cdac.toml

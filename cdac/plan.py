@@ -1,6 +1,14 @@
 """Sizing plan of the block: unit variants and the tile parameter sets signed off."""
 
+from functools import lru_cache
+
+from . import model
+
 UNITS = {"u6": 6.0, "u8": 8.0}
+
+# units of each bit group, least significant first: bits 0 to 3 on MID, 4 to 7 on TOP
+LSB_UNITS = (1, 2, 4, 8)
+MSB_UNITS = (1, 2, 4, 8)
 
 # the same met4 pad on every active unit; 1.5 um on 3 x 3 via3 puts 0.17 fF from
 # top plate to substrate in Magic's extraction, where a full 6 um pad puts 0.87 fF
@@ -28,3 +36,18 @@ def unit_size(unit):
 def cell_names(unit):
     unit_size(unit)
     return [f"mim_unit_{unit}", *VIA_STACKS, *STRAPS]
+
+
+@lru_cache(maxsize=1)
+def cs_units():
+    """Units of the split capacitor, from the charge model."""
+    cs = model.split_capacitor(LSB_UNITS, MSB_UNITS)
+    if not cs.is_integer:
+        raise ValueError(f"the charge model asks for Cs = {cs} units, which is not a whole number")
+    return int(cs)
+
+
+def block_array(alpha=0, beta=0, cs_error=0, errors=None):
+    """The block's split array in units of Cu, perturbed as in model.perturbed."""
+    base = model.SplitArray(LSB_UNITS, MSB_UNITS, cs_units())
+    return model.perturbed(base, alpha, beta, cs_error, errors)

@@ -110,7 +110,8 @@ Plan review
      - V_0 is 0, so the relative model error at code 0 is 0/0.
      - low
      - Relative error for codes 1 to 255, and code 0 within 1e-4 of an LSB.
-     - not built yet (the model bench and its test)
+     - ``model_error`` in ``cdac/measure.py`` and its tests in
+       ``tests/test_model_bench.py`` (code 0 just inside and just past 1e-4 LSB)
    * - R12
      - The settle bench never runs code 255, so it cannot form an LSB from its own
        run.

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Model bench: the charge model against ngspice on ideal capacitors, every code."""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from fractions import Fraction
+
+from cdac import model, plan, spice
+from cdac.measure import MeasureError, model_error, read_printed
+from tiles import mim_capacitance
+
+CASES = {
+    "alpha_0": {},
+    "alpha_0p5": {"alpha": 0.5},
+    "cs_plus_5pct": {"cs_error": 0.05},
+    "alpha_0p1_beta_0p2_bit1_minus_2pct": {"alpha": 0.1, "beta": 0.2, "errors": {1: -0.02}},
+}
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset rndseed=11\n"
+
+
+def planned_array(unit="u6"):
+    """The plan's array in F, for runs without a netlist of the block."""
+    side = plan.unit_size(unit)
+    cu = Fraction(mim_capacitance(side, side)[0])
+    return model.SplitArray([units * cu for units in plan.LSB_UNITS],
+                            [units * cu for units in plan.MSB_UNITS], plan.cs_units() * cu)
+
+
+def deck(name, array, vref):
+    """Every code of the array at once, each on its own copy started from no charge."""
+    bits = array.bits
+    plates = " ".join(f"b{bit}" for bit in range(bits))
+    low = len(array.lsb)
+    lines = [
+        f"* model bench {name}: ideal split array, {2 ** bits} codes",
+        f".subckt split {plates} top mid",
+    ]
+    for bit, value in enumerate(array.lsb):
+        lines.append(f"c{bit} mid b{bit} {float(value):.15e}")
+    for bit, value in enumerate(array.msb):
+        lines.append(f"c{low + bit} top b{low + bit} {float(value):.15e}")
+    lines.append(f"cs mid top {float(array.cs):.15e}")
+    if array.cp_mid:
+        lines.append(f"cpmid mid 0 {float(array.cp_mid):.15e}")
+    if array.cp_top:
+        lines.append(f"cptop top 0 {float(array.cp_top):.15e}")
+    lines += [".ends split", "", f"vref ref 0 pwl(0 0 1n {vref:g})"]
+
+    width = len(str(2 ** bits - 1))
+    for code in array.codes:
+        nodes = " ".join("ref" if code >> bit & 1 else "0" for bit in range(bits))
+        lines.append(f"x{code:0{width}d} {nodes} t{code:0{width}d} m{code:0{width}d} split")
+
+    lines += ["", ".control", "tran 10p 2n uic", "let last = length(time) - 1"]
+    for code in array.codes:
+        lines.append(f"let vxx{code:0{width}d} = v(t{code:0{width}d})[last]")
+        lines.append(f"print vxx{code:0{width}d}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(name, array, vref, folder):
+    """ngspice's V(TOP) for every code; raises when the run fails."""
+    if shutil.which("ngspice") is None:
+        raise MeasureError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck(name, array, vref))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                         capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise MeasureError(f"ngspice exited with {run.returncode} on {name}.sp")
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise MeasureError(f"ngspice reported on {name}.sp: {errors[0]}")
+    return read_printed(log, "vxx", 2 ** array.bits)
+
+
+def modelled(array, vref):
+    return [float(value) for value in model.transfer(array, vref)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/bench/model")))
+    parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "1.2")))
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="read the array's groups from this netlist; the plan's array without one")
+    parser.add_argument("--cell", default="cdac8")
+    args = parser.parse_args(argv)
+
+    worst = 0.0
+    try:
+        if args.netlist:
+            base = spice.split_array(Path(args.netlist).read_text(), args.cell)
+            print(f"array of {args.cell} read from {args.netlist}")
+        else:
+            base = planned_array()
+            print("array of the sizing plan, u6 units")
+        for name, case in CASES.items():
+            array = model.perturbed(base, **case)
+            error, code = model_error(modelled(array, args.vref), simulate(name, array, args.vref, args.dir))
+            print(f"{name}: largest error {error:.3e} at code {code}")
+            worst = max(worst, error)
+    except (OSError, MeasureError, model.ModelError, spice.NetlistError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"max_rel_error = {worst:.6e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+"""Figures read from ngspice output."""
+
+import math
+import re
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_printed(text, prefix, count):
+    """Values printed as 'PREFIX017 = 1.234e-01' for the indices 0 to count - 1."""
+    pattern = re.compile(rf"^{re.escape(prefix)}(\d+)\s*=\s*(\S+)\s*$")
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith(prefix):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise MeasureError(f"line {number} can't be read: {line!r}")
+        index = int(match.group(1))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"line {number} holds no number: {line!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"line {number} holds {value} for {prefix}{index}")
+        if index in values:
+            raise MeasureError(f"{prefix}{index} is printed twice (line {number})")
+        if index >= count:
+            raise MeasureError(f"{prefix}{index} is past the last index {count - 1} (line {number})")
+        values[index] = value
+    missing = [index for index in range(count) if index not in values]
+    if missing:
+        shown = ", ".join(str(index) for index in missing[:8])
+        raise MeasureError(f"{len(missing)} of {count} values of {prefix} are missing: {shown}")
+    return [values[index] for index in range(count)]
+
+
+def model_error(model, simulated):
+    """Largest error of a simulated transfer against the model, and its code.
+
+    Codes 1 and up count relative to the model's value. V_0 is 0, so code 0 counts
+    in LSB of the model, (V_last - V_0)/last.
+    """
+    if len(model) != len(simulated):
+        raise MeasureError(f"{len(simulated)} simulated codes against {len(model)} modelled")
+    if len(model) < 2:
+        raise MeasureError("the transfer needs at least two codes")
+    for label, values in (("model", model), ("simulation", simulated)):
+        for code, value in enumerate(values):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise MeasureError(f"{label} value of code {code} is {value!r}")
+    last = len(model) - 1
+    lsb = (model[last] - model[0]) / last
+    if lsb <= 0:
+        raise MeasureError(f"the model's LSB is {lsb} V: the transfer must rise")
+
+    worst, worst_code = abs(simulated[0] - model[0]) / lsb, 0
+    for code in range(1, len(model)):
+        if model[code] == 0:
+            raise MeasureError(f"the model gives 0 V at code {code}, so its relative error is undefined")
+        error = abs(simulated[code] - model[code]) / abs(model[code])
+        if error > worst:
+            worst, worst_code = error, code
+    return worst, worst_code

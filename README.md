@@ -23,7 +23,13 @@ that names the rule as the kit's DRC deck does (`capm.1: capm w = 0.995 um, unde
 sigma from the kit's model at the nominal, high or low cap corner. The benches read
 Cu from it.
 
-The block, the other tiles and the benches are not built yet. `signoff/pending` lists
+`cdac.model` is the charge model of the split array in sympy (`doc/charge_model.rst`).
+It sizes Cs for the block (one unit), gives V_xx at every code for any capacitor
+values and parasitics, and reproduces the tables of the reference paper. The `model`
+bench (`benches/model.py`, `make model-bench`) holds it against ngspice on ideal
+capacitors.
+
+The block, the other tiles and the other benches are not built yet. `signoff/pending` lists
 every row and part of the specification that is still open, and `doc/cdac8.rst` holds
 the rules that the block will be driven by.
 
@@ -34,16 +40,14 @@ the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`.
 
 ```
 make          # Python packages into build/venv, every layout into build/UNIT/gds
-make test     # the tests, then our connectivity check on every via stack and strap
+make test     # the tests, the model bench, then our connectivity check on every via stack and strap
 ```
 
 `make netlist` rewrites the committed schematics under `netlist/` from the sizing
 plan, and `make sample-switch` runs the schematic-level sampling study of
-`doc/design_review.rst`. Every Python package of the plan (gdstk, numpy, scipy,
-sympy, jinja2, pytest) is served by PyPI under its own name, so none is replaced.
-sympy and scipy (extra `model`) and jinja2 (extra `datasheet`) are declared in
-`pyproject.toml` and join `make`'s install when the charge model and the datasheet
-writer that import them are built.
+`doc/design_review.rst`. `make` installs gdstk, numpy, sympy and pytest from PyPI.
+jinja2 (extra `datasheet`) is declared in `pyproject.toml` and joins the install when
+the datasheet writer that imports it is built.
 
 ## Sign-off
 
@@ -67,10 +71,10 @@ and prints `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `tiles/` | the tiles, the `Cell` class, the kit's layers and rules, our own layout checks |
-| `cdac/` | sizing plan, layout build, schematic writer |
+| `cdac/` | charge model, sizing plan, layout build, schematic writer, measurements |
 | `netlist/` | committed schematics, each naming its generator in its first line |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks and the model bench |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
-| `tests/` | pytest tests |
-| `doc/` | the block's rules and the design review table |
+| `tests/` | pytest tests, with our own inputs in `tests/cases/` |
+| `doc/` | the block's rules, the charge model and the design review table |
 | `build/` | everything built, never committed |
