@@ -6,9 +6,8 @@ import os
 import shutil
 import subprocess
 import sys
-from pathlib import Path
-
 from fractions import Fraction
+from pathlib import Path
 
 from cdac import model, plan, spice
 from cdac.measure import MeasureError, model_error, read_printed
@@ -27,9 +26,7 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset rndseed=11\n"
 def planned_array(unit="u6"):
     """The plan's array in F, for runs without a netlist of the block."""
     side = plan.unit_size(unit)
-    cu = Fraction(mim_capacitance(side, side)[0])
-    return model.SplitArray([units * cu for units in plan.LSB_UNITS],
-                            [units * cu for units in plan.MSB_UNITS], plan.cs_units() * cu)
+    return plan.block_array(cu=Fraction(mim_capacitance(side, side)[0]))
 
 
 def deck(name, array, vref):

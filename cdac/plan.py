@@ -47,7 +47,8 @@ def cs_units():
     return int(cs)
 
 
-def block_array(alpha=0, beta=0, cs_error=0, errors=None):
-    """The block's split array in units of Cu, perturbed as in model.perturbed."""
-    base = model.SplitArray(LSB_UNITS, MSB_UNITS, cs_units())
+def block_array(alpha=0, beta=0, cs_error=0, errors=None, cu=1):
+    """The block's split array with unit cu, perturbed as in model.perturbed."""
+    base = model.SplitArray([units * cu for units in LSB_UNITS],
+                            [units * cu for units in MSB_UNITS], cs_units() * cu)
     return model.perturbed(base, alpha, beta, cs_error, errors)

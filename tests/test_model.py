@@ -69,6 +69,7 @@ def test_printed_entry(name, span, formula):
     ((4, 8), (4, 8, 16, 32), 4),
     ((4, 8, 16, 32), (16, 32), 20),
     ((1, 2, 4, 8), (1, 2, 4, 8), 1),
+    ((1, 2), (1, 2), 1),
 ])
 def test_split_capacitor(lsb, msb, cs):
     assert model.split_capacitor(lsb, msb) == cs

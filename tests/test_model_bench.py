@@ -174,7 +174,6 @@ def test_reader_groups_units_by_switched_net():
     assert [float(value) for value in array.lsb] == pytest.approx([CU, 2 * CU], rel=1e-12)
     assert [float(value) for value in array.msb] == pytest.approx([CU, 2 * CU], rel=1e-12)
     assert float(array.cs) == pytest.approx(CU, rel=1e-12)
-    assert model.split_capacitor([1, 2], [1, 2]) == 1
 
 
 def edited(old, new):
