@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 UNITS := u6 u8
 
-.PHONY: all layouts netlist test model-bench signoff sample-switch clean
+.PHONY: all layouts netlist test model-bench coupling signoff sample-switch clean
 
 all: layouts
 
@@ -33,6 +33,13 @@ test: all
 # the charge model against ngspice on the plan's array, ideal capacitors
 model-bench: $(VENV)/installed
 	env -u SIGNOFF_NETLIST $(PY) benches/model.py --dir build/bench/model
+
+# the block array's extracted coupling and bit weight errors, both sizes
+coupling: all
+	for unit in $(UNITS); do \
+	  signoff extract signoff/cdac.toml cc_array_$$unit -D unit=$$unit || exit 1; \
+	  $(PY) -m cdac.coupling build/extracted/cc_array_$$unit.spice --cell cc_array_$$unit || exit 1; \
+	done
 
 signoff: all
 	signoff run signoff/cdac.toml

@@ -4,13 +4,23 @@ import argparse
 from pathlib import Path
 
 from tiles import mim_unit, strap, via_stack
+from tiles.array import Group, Node, cc_array
 
 from . import plan
 
 
+def array(unit):
+    side = plan.unit_size(unit)
+    groups = {key: Group(top, bottom, key in plan.CLEAR_BELOW) for key, (top, bottom) in plan.ARRAY_GROUPS.items()}
+    nodes = {name: Node(**values) for name, values in plan.NODES.items()}
+    return cc_array(f"cc_array_{unit}", side, side, plan.PITCH[unit], plan.CORE, groups, nodes,
+                    dummy=plan.DUMMY, shield=plan.SHIELD, ring=plan.RING, pad=plan.PAD,
+                    shield_tracks=plan.SHIELD_TRACKS)
+
+
 def cells(unit):
     side = plan.unit_size(unit)
-    drawn = [mim_unit(side, side, pad=plan.PAD, name=f"mim_unit_{unit}")]
+    drawn = [mim_unit(side, side, pad=plan.PAD, name=f"mim_unit_{unit}"), array(unit)]
     drawn += [via_stack(*values, name=name) for name, values in plan.VIA_STACKS.items()]
     drawn += [strap(*values, name=name) for name, values in plan.STRAPS.items()]
     return drawn

@@ -6,6 +6,9 @@ from . import model
 
 UNITS = {"u6": 6.0, "u8": 8.0}
 
+# site pitch of the 8 x 8 array: 1.43 um between columns and 1.72 um between rows
+PITCH = {"u6": 8.0, "u8": 10.0}
+
 # units of each bit group, least significant first: bits 0 to 3 on MID, 4 to 7 on TOP
 LSB_UNITS = (1, 2, 4, 8)
 MSB_UNITS = (1, 2, 4, 8)
@@ -13,6 +16,47 @@ MSB_UNITS = (1, 2, 4, 8)
 # the same met4 pad on every active unit; 1.5 um on 3 x 3 via3 puts 0.17 fF from
 # top plate to substrate in Magic's extraction, where a full 6 um pad puts 0.87 fF
 PAD = 1.5
+
+# The 6 x 6 core, top row first, inside one ring of dummies. Bits 4 to 7 sit in
+# pairs mirrored through the centre, and bit 4 on a centre site. Cs (s) has
+# dummies on three sides and the ring above, because its met3 plate is TOP and
+# would couple to any bit's plate beside it. Bits 0 to 3 fill the columns left of
+# centre, so MID stays short; the MID unit above bit 5 at the bottom right puts
+# the array's one shield between MID and TOP.
+CORE = (
+    "7 5 . s . 7",
+    "6 3 1 . . 6",
+    "7 2 3 4 . 7",
+    "7 3 0 2 2 7",
+    "6 2 3 3 3 6",
+    "7 3 1 3 5 7",
+)
+DUMMY = "."
+
+# bits 0 to 3 leave their units downward to MID tracks, which meet one spine between
+# core columns 1 and 2 that runs out of the bottom edge; bits 4 to 7 and the bottom
+# plate of Cs leave upward to TOP tracks, which run to spines outside both sides
+# joined along the top edge
+NODES = {
+    "TOP": {"stub": "up", "spines": (0, 8), "exit": "top"},
+    "MID": {"stub": "down", "spines": (3,), "exit": "bottom"},
+}
+
+# A grounded line along every TOP track keeps it off the plates of the row above,
+# so every bit 4 to 7 unit sees the same metal. Along the MID tracks it would add
+# about 0.1 fF/um to MID, which is alpha.
+SHIELD_TRACKS = ("TOP",)
+
+# key: (top-plate node, bottom-plate net); Cs keeps a VSS met2 plate under it and
+# no route, because its met3 plate is TOP
+ARRAY_GROUPS = {
+    **{str(bit): ("MID", f"B{bit}") for bit in range(4)},
+    **{str(bit): ("TOP", f"B{bit}") for bit in range(4, 8)},
+    "s": ("MID", "TOP"),
+}
+CLEAR_BELOW = {"s"}
+SHIELD = "VSS"
+RING = 1
 
 # name: (bottom, top, width, height) in um
 VIA_STACKS = {
@@ -35,7 +79,7 @@ def unit_size(unit):
 
 def cell_names(unit):
     unit_size(unit)
-    return [f"mim_unit_{unit}", *VIA_STACKS, *STRAPS]
+    return [f"mim_unit_{unit}", f"cc_array_{unit}", *VIA_STACKS, *STRAPS]
 
 
 @lru_cache(maxsize=1)
@@ -52,3 +96,55 @@ def block_array(alpha=0, beta=0, cs_error=0, errors=None, cu=1):
     base = model.SplitArray([units * cu for units in LSB_UNITS],
                             [units * cu for units in MSB_UNITS], cs_units() * cu)
     return model.perturbed(base, alpha, beta, cs_error, errors)
+
+
+def group_units():
+    """Units of every group key of the map, Cs from the charge model."""
+    units = {str(bit): count for bit, count in enumerate((*LSB_UNITS, *MSB_UNITS))}
+    units["s"] = cs_units()
+    return units
+
+
+def map_sites(core=CORE):
+    """(row, column) of every site of each key, row 0 at the bottom of the core."""
+    rows = [text.split() for text in core]
+    if not rows or len({len(row) for row in rows}) != 1:
+        raise ValueError("the map must be a non-empty list of rows of equal length")
+    sites = {}
+    for row, keys in enumerate(reversed(rows)):
+        for column, key in enumerate(keys):
+            sites.setdefault(key, []).append((row, column))
+    return sites
+
+
+def check_map(core=CORE):
+    """Refuse a map whose groups hold other unit counts than the plan's."""
+    sites = map_sites(core)
+    wanted = group_units()
+    for key in sites:
+        if key != DUMMY and key not in wanted:
+            raise ValueError(f"map key {key!r} is neither a group nor the dummy {DUMMY!r}")
+    for key, count in wanted.items():
+        found = len(sites.get(key, ()))
+        if found != count:
+            raise ValueError(f"group {key} holds {found} units in the map, not {count}")
+
+
+def centroid_offsets(core=CORE):
+    """Each group's centroid less the core's centre, (columns, rows), in sites."""
+    rows, columns = len(core), len(core[0].split())
+    offsets = {}
+    for key, places in map_sites(core).items():
+        if key == DUMMY:
+            continue
+        offsets[key] = (sum(column for _, column in places) / len(places) - (columns - 1) / 2,
+                        sum(row for row, _ in places) / len(places) - (rows - 1) / 2)
+    return offsets
+
+
+def centroid_misses(core=CORE, limit=0.5):
+    """MSB-side groups whose centroid lies over limit sites off the centre in an axis, worst first."""
+    msb = [str(bit) for bit in range(len(LSB_UNITS), len(LSB_UNITS) + len(MSB_UNITS))]
+    misses = [(key, dx, dy) for key, (dx, dy) in centroid_offsets(core).items()
+              if key in msb and max(abs(dx), abs(dy)) > limit]
+    return sorted(misses, key=lambda miss: -max(abs(miss[1]), abs(miss[2])))

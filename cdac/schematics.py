@@ -24,12 +24,35 @@ def mim_unit(unit):
             + f".ends {name}\n")
 
 
+def cc_array(unit):
+    """One instance per site, the ring of dummies included, top row first."""
+    side = plan.unit_size(unit)
+    name = f"cc_array_{unit}"
+    width = len(plan.CORE[0].split()) + 2 * plan.RING
+    ring = [[plan.DUMMY] * width] * plan.RING
+    rows = ring + [[plan.DUMMY] * plan.RING + row.split() + [plan.DUMMY] * plan.RING for row in plan.CORE] + ring
+
+    bottoms = []
+    for top, bottom in plan.ARRAY_GROUPS.values():
+        if bottom not in plan.NODES and bottom not in bottoms:
+            bottoms.append(bottom)
+    ports = [*bottoms, plan.SHIELD, *plan.NODES]
+
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for number, key in enumerate((key for row in rows for key in row), 1):
+        top, bottom = plan.ARRAY_GROUPS.get(key, (plan.SHIELD, plan.SHIELD))
+        lines.append(f"XC{number} {top} {bottom} {MIM} W={side:g} L={side:g}")
+    lines.append(f".ends {name}")
+    return header(name) + "\n".join(lines) + "\n"
+
+
 def single_net(name):
     return header(name) + f".subckt {name} A\n.ends {name}\n"
 
 
 def schematics():
     texts = {f"mim_unit_{unit}": mim_unit(unit) for unit in plan.UNITS}
+    texts.update({f"cc_array_{unit}": cc_array(unit) for unit in plan.UNITS})
     for name in [*plan.VIA_STACKS, *plan.STRAPS]:
         texts[name] = single_net(name)
     return texts

@@ -58,14 +58,19 @@ Plan review
      - The same met4 pad on every active unit and Cs, joins only in the channels
        between plates, MID never over a dummy or a TOP unit. The unit tile carries a
        1.5 um pad on a 3 x 3 via3 array at its centre.
-     - The unit tile's pad is fixed by ``tests/test_tiles.py``. The per-bit coupling
-       test and the dnl row are not built yet.
+     - ``cc_array`` refuses met4 of another net over a plate and unequal top-plate
+       metal on active units (``tests/test_array.py``). The per-bit coupling test on
+       the extracted array and the long-strap case are in
+       ``tests/test_array_coupling.py`` (``doc/cc_array.rst``). The dnl row is not
+       built yet.
    * - R5
      - A 0.5 um met2 route of an LSB-side bit under Cs couples about 0.9 fF into TOP,
        which moves that bit by 0.19 LSB on u6.
      - medium
      - No bottom-plate route under Cs, and a VSS met2 plate beneath it.
-     - not built yet (the array's route check and the per-bit coupling test)
+     - ``cc_array`` refuses a map or a route that puts any other net under Cs
+       (``tests/test_array.py``), and the extracted array's coupling test
+       (``tests/test_array_coupling.py``).
    * - R6
      - A 4 um unit (34.4 fF at tt, 29.3 fF at ff) gives alpha 0.17 to 0.34 at ff and
        an INL sum of 0.51 to 0.83 LSB, against the same table.

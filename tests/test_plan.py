@@ -48,3 +48,69 @@ def test_rule_error_writes_nothing(tmp_path, monkeypatch):
 def test_build_writes_each_cell(tmp_path):
     build.main(["u8", "--out", str(tmp_path)])
     assert sorted(path.stem for path in (tmp_path / "u8" / "gds").glob("*.gds")) == sorted(plan.cell_names("u8"))
+
+
+# the block's placement map
+
+def swapped(core, first, second):
+    """The map with the sites (row, column) first and second exchanged, rows counted from the bottom."""
+    rows = [text.split() for text in reversed(core)]
+    (r0, c0), (r1, c1) = first, second
+    rows[r0][c0], rows[r1][c1] = rows[r1][c1], rows[r0][c0]
+    return tuple(" ".join(row) for row in reversed(rows))
+
+
+def test_block_map_holds_each_group_once():
+    plan.check_map()
+    assert sum(len(sites) for sites in plan.map_sites().values()) == 36
+
+
+def test_msb_centroids_lie_on_the_core_centre():
+    offsets = plan.centroid_offsets()
+    for key in "4567":
+        dx, dy = offsets[key]
+        assert abs(dx) <= 0.5 and abs(dy) <= 0.5
+    for key in "567":
+        assert offsets[key] == (0.0, 0.0)
+    assert plan.centroid_misses() == []
+
+
+def test_skewed_map_fails_the_centroid_test():
+    # both right-hand bit 6 units trade places with LSB-side units on the left
+    skewed = swapped(swapped(plan.CORE, (4, 5), (4, 1)), (1, 5), (1, 1))
+    plan.check_map(skewed)
+    assert plan.centroid_misses(skewed) == [("6", -2.0, 0.0)]
+
+
+def test_centroid_just_past_half_a_site_fails():
+    # bit 7 units moved right by 4 sites in all sit on the limit, by 5 just past it
+    on_limit = swapped(swapped(plan.CORE, (0, 0), (0, 3)), (2, 0), (2, 1))
+    assert plan.centroid_offsets(on_limit)["7"] == (0.5, 0.0)
+    assert plan.centroid_misses(on_limit) == []
+    past = swapped(on_limit, (3, 0), (3, 1))
+    assert plan.centroid_misses(past) == [("7", 0.625, 0.0)]
+
+
+def test_centroid_misses_put_the_worst_first_in_either_order():
+    six_worse = swapped(swapped(swapped(plan.CORE, (4, 5), (4, 1)), (1, 5), (1, 4)), (0, 4), (0, 2))
+    five_worse = swapped(swapped(plan.CORE, (4, 5), (4, 1)), (0, 4), (0, 1))
+    assert plan.centroid_misses(six_worse) == [("6", -1.25, 0.0), ("5", -1.0, 0.0)]
+    assert plan.centroid_misses(five_worse) == [("5", -1.5, 0.0), ("6", -1.0, 0.0)]
+
+
+@pytest.mark.parametrize("site, key, message", [
+    ((5, 0), "3", "group 3 holds 9 units"),
+    ((4, 1), "7", "group 3 holds 7 units"),
+])
+def test_map_checker_refuses_unequal_groups_in_either_order(site, key, message):
+    rows = [text.split() for text in reversed(plan.CORE)]
+    rows[site[0]][site[1]] = key
+    core = tuple(" ".join(row) for row in reversed(rows))
+    with pytest.raises(ValueError, match=message):
+        plan.check_map(core)
+
+
+@pytest.mark.parametrize("core", [(), ("7 5", "7"), ("7 5 x",)])
+def test_garbled_maps_fail(core):
+    with pytest.raises(ValueError):
+        plan.check_map(core)

@@ -37,8 +37,7 @@ def rule_of(call):
     (lambda: via_stack("met3", "met4", 1.0, 0.375), lambda: via_stack("met3", "met4", 1.0, 0.38), "via3.5"),
     (lambda: strap("met3", "met4", 0.375, 2.0), lambda: strap("met3", "met4", 0.38, 2.0), "via3.5"),
     (lambda: via_stack("met4", "met5", 1.6, 2.495), lambda: via_stack("met4", "met5", 1.6, 2.5), "m5.4"),
-    (lambda: mim_unit(0.995, 1.0, pad=0.5), lambda: mim_unit(1.0, 1.0, pad=0.5), "capm.1"),
-    (lambda: mim_unit(6.0, 0.995, pad=0.5), lambda: mim_unit(6.0, 1.0, pad=0.5), "capm.1"),
+    (lambda: mim_unit(0.995, 6.0, pad=0.5), lambda: mim_unit(1.0, 6.0, pad=0.5), "capm.1"),
     (lambda: mim_unit(6.0, 6.0, pad=0.295), lambda: mim_unit(6.0, 6.0, pad=0.49), "m4.1"),
     (lambda: mim_unit(6.0, 6.0, pad=0.485), lambda: mim_unit(6.0, 6.0, pad=0.49), "m4.4a"),
     (lambda: mim_unit(6.002, 6.0), lambda: mim_unit(6.005, 6.0), "x.1b"),
@@ -47,6 +46,13 @@ def rule_of(call):
 def test_rule_limits(failing, passing, name):
     assert rule_of(failing) == name
     assert passing().shapes
+
+
+def test_short_capm_fails_capm_1_then_the_landing():
+    assert rule_of(lambda: mim_unit(6.0, 0.995, pad=0.5)) == "capm.1"
+    with pytest.raises(ValueError, match="no room for the bottom-plate landings"):
+        mim_unit(6.0, 1.255, pad=0.5)
+    assert mim_unit(6.0, 1.26, pad=0.5).shapes
 
 
 def test_rule_error_names_rule_in_message():
@@ -82,16 +88,21 @@ def test_missing_parameters_fail(call):
 
 def test_mim_unit_geometry_and_pins():
     cell = mim_unit(6.0, 6.0, name="mim_unit_u6")
-    assert cell.bbox() == (0, 0, 6280, 6280)
+    assert cell.bbox() == (0, 0, 6570, 6280)
     assert cell.area_nm2("capm") == 6000 * 6000
-    assert cell.area_nm2("met3") == 6280 * 6280
+    assert cell.area_nm2("met3") == 6570 * 6280
     assert cell.area_nm2("met4") == 1500 * 1500
     assert cell.area_nm2("via3") == 9 * 200 * 200
+    assert cell.area_nm2("via2") == 2 * 200 * 200
+
+    # via2 keeps Magic's capm.8 from the capm, whose left edge is at 0.43 um
+    via2 = [shape for shape in cell.shapes if shape[0] == "via2"]
+    assert max(shape[3] for shape in via2) == 430 - 140
 
     pins = {pin.net: pin for pin in cell.pins}
     assert set(pins) == {"TOP", "BOT"}
-    assert pins["TOP"].layer == "met4" and pins["TOP"].rect == (2390, 2390, 3890, 3890)
-    assert pins["BOT"].layer == "met3" and pins["BOT"].rect == (0, 0, 140, 6280)
+    assert pins["TOP"].layer == "met4" and pins["TOP"].rect == (2680, 2390, 4180, 3890)
+    assert pins["BOT"].layer == "met2" and pins["BOT"].rect == (5, 5370, 375, 6140)
     assert cell.spice().splitlines() == [
         ".subckt mim_unit_u6 TOP BOT",
         "XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=6 L=6",
@@ -130,16 +141,16 @@ def test_written_gds_carries_pins_and_labels(tmp_path):
     library = gdstk.read_gds(str(path))
     (written,) = library.cells
     labels = {(label.text, label.layer, label.texttype) for label in written.get_labels()}
-    assert labels == {("TOP", 71, 5), ("BOT", 70, 5)}
+    assert labels == {("TOP", 71, 5), ("BOT", 69, 5)}
     capm = [polygon for polygon in written.polygons if (polygon.layer, polygon.datatype) == (89, 44)]
     assert len(capm) == 1 and capm[0].area() == pytest.approx(36.0)
 
 
 def test_lef_data_is_relative_to_the_cell_origin():
     data = mim_unit(6.0, 6.0).lef_data()
-    assert data["size"] == (6.28, 6.28)
-    assert data["pins"]["TOP"] == [("met4", 2.39, 2.39, 3.89, 3.89)]
-    assert set(data["obstructions"]) == {"met3", "met4"}
+    assert data["size"] == (6.57, 6.28)
+    assert data["pins"]["TOP"] == [("met4", 2.68, 2.39, 4.18, 3.89)]
+    assert set(data["obstructions"]) == {"met2", "met3", "met4"}
 
 
 def test_grid_conversion():

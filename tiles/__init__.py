@@ -1,8 +1,10 @@
 """Reusable SKY130 layout tiles drawn with gdstk."""
 
+from .array import Group, Node, RouteError, cc_array
 from .cell import Cell, Device, Pin
 from .kit import RuleError
 from .mim import mim_capacitance, mim_unit
 from .vias import strap, via_stack
 
-__all__ = ["Cell", "Device", "Pin", "RuleError", "mim_capacitance", "mim_unit", "strap", "via_stack"]
+__all__ = ["Cell", "Device", "Group", "Node", "Pin", "RouteError", "RuleError", "cc_array", "mim_capacitance",
+           "mim_unit", "strap", "via_stack"]

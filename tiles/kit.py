@@ -97,8 +97,13 @@ RULES = _rules(
     ("via4.4", 190, "met4 enclosure of via4"),
     ("m5.3", 310, "met5 enclosure of via4"),
     ("capm.1", 1000, "capm width"),
+    ("capm.2a", 840, "capm spacing"),
+    ("capm.2b", 1200, "bottom plate to bottom plate"),
     ("capm.3", 140, "met3 enclosure of capm"),
     ("capm.4", 140, "capm enclosure of via3"),
+    ("capm.5", 140, "capm spacing to via3 on the bottom plate"),
+    ("capm.8", 140, "via2 spacing to capm (Magic's 0.1 um from a via2 grown by 0.04 um)"),
+    ("capm.11", 1340, "capm to unrelated met3 (Magic)"),
 )
 
 # metal name: (width rule, area rule)

@@ -16,6 +16,7 @@ that names the rule as the kit's DRC deck does (`capm.1: capm w = 0.995 um, unde
 | Tile | Function | Signed-off cells |
 |---|---|---|
 | MIM unit | `tiles.mim_unit(w, l, pad)` | `mim_unit_u6` (6 x 6 um), `mim_unit_u8` (8 x 8 um) |
+| Capacitor array | `tiles.cc_array(name, w, l, pitch, core, groups, nodes)` | `cc_array_u6`, `cc_array_u8`, the block's 8 x 8 map |
 | Via stack | `tiles.via_stack(bottom, top, width, height)` | `via_li1_met5`, `via_met2_met4` |
 | Strap | `tiles.strap(bottom, top, width, length)` | `strap_met1_met2`, `strap_met3_met4` |
 
@@ -28,6 +29,10 @@ It sizes Cs for the block (one unit), gives V_xx at every code for any capacitor
 values and parasitics, and reproduces the tables of the reference paper. The `model`
 bench (`benches/model.py`, `make model-bench`) holds it against ngspice on ideal
 capacitors.
+
+`doc/cc_array.rst` describes the array: its placement map, the routing rules it
+refuses to break, and the coupling of the extracted array, which `make coupling`
+prints and `tests/test_array_coupling.py` holds to 0.05 LSB per bit.
 
 The block, the other tiles and the other benches are not built yet. `signoff/pending` lists
 every row and part of the specification that is still open, and `doc/cdac8.rst` holds
@@ -44,10 +49,12 @@ make test     # the tests, the model bench, then our connectivity check on every
 ```
 
 `make netlist` rewrites the committed schematics under `netlist/` from the sizing
-plan, and `make sample-switch` runs the schematic-level sampling study of
-`doc/design_review.rst`. `make` installs gdstk, numpy, sympy and pytest from PyPI.
-jinja2 (extra `datasheet`) is declared in `pyproject.toml` and joins the install when
-the datasheet writer that imports it is built.
+plan, `make coupling` extracts the block's array at both sizes and prints its
+coupling report, and `make sample-switch` runs the schematic-level sampling study of
+`doc/design_review.rst`. The tests call `signoff extract` on the array. `make`
+installs gdstk, numpy, sympy and pytest from PyPI. jinja2 (extra `datasheet`) is
+declared in `pyproject.toml` and joins the install when the datasheet writer that
+imports it is built.
 
 ## Sign-off
 
@@ -75,6 +82,6 @@ and prints `signoff/pending`.
 | `netlist/` | committed schematics, each naming its generator in its first line |
 | `benches/` | ngspice decks and the model bench |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
-| `tests/` | pytest tests, with our own inputs in `tests/cases/` |
-| `doc/` | the block's rules, the charge model and the design review table |
+| `tests/` | pytest tests, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the block's rules, the charge model, the capacitor array and the design review table |
 | `build/` | everything built, never committed |
