@@ -40,8 +40,8 @@ the rules that the block will be driven by.
 
 ## Set-up
 
-The project needs Python 3.11 or newer, GNU make, ngspice, Magic, Netgen and KLayout,
-the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`.
+The project needs Python 3.11 or newer, GNU make, GNU patch, ngspice, Magic, Netgen
+and KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`.
 
 ```
 make          # Python packages into build/venv, every layout into build/UNIT/gds
