@@ -71,9 +71,12 @@ A shield lies in the middle position wherever the two nodes' tracks share a chan
 because MID-to-TOP capacitance adds to Cs. The tracks of the nodes listed in
 ``shield_tracks`` carry one along their whole length. The block lists TOP, so that
 the TOP track under a row of MSB-side units never reaches the plates above it, and
-every bit 4 to 7 unit sees the same metal. A shield along the MID tracks would add
-about 0.1 fF per um to MID, which is alpha, so MID tracks have one only where they
-meet TOP. Each shield is grounded by the stub of a dummy next to the channel.
+every bit 4 to 7 unit sees the same metal. MID tracks have a shield only where they
+meet TOP, because a shield along them is alpha. The u6 array drawn with
+``shield_tracks=("TOP", "MID")`` and extracted by ``signoff extract`` had 20.6 fF
+from MID to fixed nets instead of 7.9 fF (alpha 0.27 instead of 0.10), and its worst
+bit improved only from 0.045 to 0.042 LSB. Each shield is grounded by the stub of a
+dummy next to the channel.
 
 The tile refuses a map or route that breaks these rules, with a message that names
 the unit and the channel:
