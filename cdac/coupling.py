@@ -60,47 +60,27 @@ def farads(number, name, word):
     return value
 
 
-def elements(text):
-    """Ports and element lines of every subcircuit."""
-    cells, name = {}, None
-    for number, line in spice.statements(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            name = words[1].lower()
-            cells[name] = ([word.upper() for word in words[2:] if "=" not in word], [])
-        elif keyword == ".ends":
-            name = None
-        elif name is not None and not keyword.startswith("."):
-            cells[name][1].append((number, words))
-    return cells
-
-
-def parasitics(cells, name, nets, path, couplings):
-    """Add the capacitors under name, flattened as spice.mim_devices does, to couplings."""
-    for number, words in cells[name][1]:
-        letter = words[0][0].lower()
-        terminals = [word for word in words[1:] if "=" not in word]
-        mapped = [nets.get(word.upper(), path + word.upper()) for word in terminals]
+def parasitics(text, cell):
+    """Extracted capacitance (F) between every two nets under cell, keyed by the pair."""
+    couplings = defaultdict(float)
+    for number, name, nets, model, _, words in spice.leaves(text, cell):
+        letter = name[0].lower()
         if letter == "c":
             if len(words) != 4:
-                raise CouplingError(f"line {number}: capacitor {words[0]} needs two nets and a value")
-            value = farads(number, words[0], words[3])
-            if mapped[0] != mapped[1]:
-                couplings[frozenset(mapped[:2])] += value
+                raise CouplingError(f"line {number}: capacitor {name} needs two nets and a value")
+            value = farads(number, name, words[3])
+            if nets[0] != nets[1]:
+                couplings[frozenset(nets[:2])] += value
         elif letter == "r":
             # Magic ties its substrate node to ground with resistors, which move no charge
-            if len(terminals) < 3 or "0" not in terminals[:2]:
-                raise CouplingError(f"line {number}: resistor {words[0]} is not a tie to ground (0)")
+            if len(nets) < 3 or "0" not in nets[:2]:
+                raise CouplingError(f"line {number}: resistor {name} is not a tie to ground (0)")
         elif letter == "x":
-            model = terminals[-1].lower()
-            if model in cells:
-                inner = dict(zip(cells[model][0], mapped[:-1]))
-                parasitics(cells, model, inner, f"{path}{words[0].upper()}/", couplings)
-            elif model != MIM:
-                raise CouplingError(f"line {number}: {words[0]} is a {model}, which the coupling report can't weigh")
+            if model != MIM:
+                raise CouplingError(f"line {number}: {name} is a {model}, which the coupling report can't weigh")
         else:
-            raise CouplingError(f"line {number}: can't account for element {words[0]}")
+            raise CouplingError(f"line {number}: can't account for element {name}")
+    return dict(couplings)
 
 
 def read(text, cell):
@@ -115,12 +95,10 @@ def read(text, cell):
     if not devices:
         raise CouplingError(f"{cell} holds no MIM capacitor")
     units = [(capm, met3, mim_capacitance(w, l)[0]) for capm, met3, w, l in devices if capm != met3]
-
-    cells = elements(text)
-    ports = cells[cell.lower()][0]
-    couplings = defaultdict(float)
-    parasitics(cells, cell.lower(), {port: port for port in ports}, "", couplings)
-    return units, dict(couplings)
+    try:
+        return units, parasitics(text, cell)
+    except spice.NetlistError as error:
+        raise CouplingError(str(error)) from None
 
 
 # grouping

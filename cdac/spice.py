@@ -48,48 +48,59 @@ def subcircuits(text):
                 raise NetlistError(f"line {number}: .ends without .subckt")
             found[current[0]] = (current[1], current[2])
             current = None
-        elif current is not None and keyword[0] == "x":
+        elif current is not None and not keyword.startswith("."):
             current[2].append((number, words))
     if current is not None:
         raise NetlistError(f"{current[0]} has no .ends")
     return found
 
 
-def mim_devices(text, cell):
-    """(capm net, met3 net, w, l) of every MIM capacitor under cell, flattened."""
+def leaves(text, cell):
+    """Every element under cell that is not one of the netlist's own subcircuits, flattened,
+    as (line number, name, nets, model or None, params, words), nets named from cell's ports."""
     cells = subcircuits(text)
     if cell.lower() not in cells:
         raise NetlistError(f"the netlist holds no subcircuit {cell}")
-    devices = []
+    found = []
 
     def walk(name, nets, path):
-        ports, instances = cells[name]
-        for number, words in instances:
+        for number, words in cells[name][1]:
             params = {}
             for word in words[1:]:
                 if "=" in word:
                     key, _, value = word.partition("=")
                     params[key.lower()] = value
             terminals = [word for word in words[1:] if "=" not in word]
-            if len(terminals) < 2:
-                raise NetlistError(f"line {number}: instance {words[0]} names no subcircuit")
-            model, pins = terminals[-1].lower(), [net.upper() for net in terminals[:-1]]
-            mapped = [nets.get(pin, path + pin) for pin in pins]
-            if model == MIM:
-                single(number, words[0], params)
-                devices.append(mim(number, words[0], mapped, params))
-            elif model in cells:
+            model = None
+            if words[0][0].lower() == "x":
+                if len(terminals) < 2:
+                    raise NetlistError(f"line {number}: instance {words[0]} names no subcircuit")
+                model, terminals = terminals[-1].lower(), terminals[:-1]
+            mapped = [nets.get(pin.upper(), path + pin.upper()) for pin in terminals]
+            if model in cells:
                 single(number, words[0], params)
                 inner = cells[model][0]
                 if len(inner) != len(mapped):
                     raise NetlistError(f"line {number}: {words[0]} gives {len(mapped)} nets to {model}, "
                                        f"which has {len(inner)} ports")
                 walk(model, dict(zip(inner, mapped)), f"{path}{words[0].upper()}/")
-            elif not model.startswith(KIT):
-                raise NetlistError(f"line {number}: {words[0]} names {model}, which is neither "
-                                   f"a subcircuit of the netlist nor a device of the kit")
+            else:
+                found.append((number, words[0], mapped, model, params, words))
 
     walk(cell.lower(), {port: port for port in cells[cell.lower()][0]}, "")
+    return found
+
+
+def mim_devices(text, cell):
+    """(capm net, met3 net, w, l) of every MIM capacitor under cell, flattened."""
+    devices = []
+    for number, name, nets, model, params, _ in leaves(text, cell):
+        if model == MIM:
+            single(number, name, params)
+            devices.append(mim(number, name, nets, params))
+        elif model is not None and not model.startswith(KIT):
+            raise NetlistError(f"line {number}: {name} names {model}, which is neither "
+                               f"a subcircuit of the netlist nor a device of the kit")
     return devices
 
 
