@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from tiles import mim_unit, strap, via_stack
+from tiles import mim_unit, mos, pair, strap, tgate, via_stack
 from tiles.array import Group, Node, cc_array
 
 from . import plan
@@ -23,6 +23,9 @@ def cells(unit):
     drawn = [mim_unit(side, side, pad=plan.PAD, name=f"mim_unit_{unit}"), array(unit)]
     drawn += [via_stack(*values, name=name) for name, values in plan.VIA_STACKS.items()]
     drawn += [strap(*values, name=name) for name, values in plan.STRAPS.items()]
+    drawn += [mos(*values, name=name) for name, values in plan.MOS.items()]
+    drawn += [tgate(*values, name=name) for name, values in plan.TGATES.items()]
+    drawn += [pair(*values, name=name) for name, values in plan.PAIRS.items()]
     return drawn
 
 

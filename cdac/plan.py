@@ -71,6 +71,30 @@ STRAPS = {
 }
 
 
+# Transistor tiles, every width the total of the device's fingers, in um.
+# The 1 um gate is the pair of the design review's on-resistance figures, and the
+# 4/8 um gate a first VREF switch.
+# name: (kind, w, l, fingers)
+MOS = {
+    "nfet_w1_l0p15_f1": ("nfet", 1.0, 0.15, 1),
+    "nfet_w4_l0p15_f4": ("nfet", 4.0, 0.15, 4),
+    "pfet_w2_l0p5_f1": ("pfet", 2.0, 0.5, 1),
+    "pfet_w8_l0p15_f4": ("pfet", 8.0, 0.15, 4),
+}
+
+# name: (wn, wp, l, fingers)
+TGATES = {
+    "tgate_n1_p1_l0p15_f1": (1.0, 1.0, 0.15, 1),
+    "tgate_n4_p8_l0p15_f4": (4.0, 8.0, 0.15, 4),
+}
+
+# name: (w, l, fingers, pattern), w and fingers for each of the two devices
+PAIRS = {
+    "pair_abba_w4_l0p5_f4": (4.0, 0.5, 4, "ABBA"),
+    "pair_inter_w2_l0p5_f2": (2.0, 0.5, 2, "interdigitated"),
+}
+
+
 def unit_size(unit):
     if unit not in UNITS:
         raise ValueError(f"unknown unit {unit!r}: use one of {', '.join(UNITS)}")
@@ -79,7 +103,7 @@ def unit_size(unit):
 
 def cell_names(unit):
     unit_size(unit)
-    return [f"mim_unit_{unit}", f"cc_array_{unit}", *VIA_STACKS, *STRAPS]
+    return [f"mim_unit_{unit}", f"cc_array_{unit}", *VIA_STACKS, *STRAPS, *MOS, *TGATES, *PAIRS]
 
 
 @lru_cache(maxsize=1)

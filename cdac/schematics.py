@@ -9,6 +9,7 @@ from pathlib import Path
 from . import plan
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+FET = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
 
 def header(name):
@@ -46,6 +47,35 @@ def cc_array(unit):
     return header(name) + "\n".join(lines) + "\n"
 
 
+def subcircuit(name, ports, lines):
+    return header(name) + f".subckt {name} {ports}\n" + "".join(line + "\n" for line in lines) + f".ends {name}\n"
+
+
+def fingers(prefix, nets, kind, w, l, count):
+    """One instance per finger, as the layout draws them, so both use the same model bin."""
+    finger = round(w / count, 6)
+    return [f"{prefix}{number} {nets} {FET[kind]} W={finger:g} L={l:g}" for number in range(1, count + 1)]
+
+
+def mos(name):
+    kind, w, l, count = plan.MOS[name]
+    return subcircuit(name, "D G S B", fingers("XM", "D G S B", kind, w, l, count))
+
+
+def tgate(name):
+    wn, wp, l, count = plan.TGATES[name]
+    return subcircuit(name, "A B EN ENB VDD VSS", fingers("XMN", "B EN A VSS", "nfet", wn, l, count)
+                      + fingers("XMP", "B ENB A VDD", "pfet", wp, l, count))
+
+
+def pair(name):
+    """Both devices, and the dummy finger at each end with its gate on B and both sides on S."""
+    w, l, count, pattern = plan.PAIRS[name]
+    return subcircuit(name, "DA DB GA GB S B", fingers("XA", "DA GA S B", "nfet", w, l, count)
+                      + fingers("XB", "DB GB S B", "nfet", w, l, count)
+                      + fingers("XD", "S B S B", "nfet", 2 * w / count, l, 2))
+
+
 def single_net(name):
     return header(name) + f".subckt {name} A\n.ends {name}\n"
 
@@ -55,6 +85,9 @@ def schematics():
     texts.update({f"cc_array_{unit}": cc_array(unit) for unit in plan.UNITS})
     for name in [*plan.VIA_STACKS, *plan.STRAPS]:
         texts[name] = single_net(name)
+    texts.update({name: mos(name) for name in plan.MOS})
+    texts.update({name: tgate(name) for name in plan.TGATES})
+    texts.update({name: pair(name) for name in plan.PAIRS})
     return texts
 
 

@@ -4,7 +4,8 @@ from .array import Group, Node, RouteError, cc_array
 from .cell import Cell, Device, Pin
 from .kit import RuleError
 from .mim import mim_capacitance, mim_unit
+from .mos import mos, pair, tgate
 from .vias import strap, via_stack
 
 __all__ = ["Cell", "Device", "Group", "Node", "Pin", "RouteError", "RuleError", "cc_array", "mim_capacitance",
-           "mim_unit", "strap", "via_stack"]
+           "mim_unit", "mos", "pair", "strap", "tgate", "via_stack"]

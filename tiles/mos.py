@@ -1,0 +1,422 @@
+"""nfet_01v8 and pfet_01v8 tiles: one device, the transmission gate and the matched pair."""
+
+from dataclasses import dataclass
+
+from .cell import Cell, Device
+from .kit import RuleError, half_on_grid, rule, to_nm, um
+
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+
+# implant over the device, and over its body tap
+IMPLANTS = {"nfet": ("nsdm", "psdm"), "pfet": ("psdm", "nsdm")}
+
+CONTACT = rule("licon.1")
+MCON = rule("ct.1")
+VIA = rule("via.1a")
+
+# diffusion between two gates, and at the ends of a row
+INNER = 2 * rule("licon.11") + CONTACT
+OUTER = rule("licon.11") + CONTACT + rule("licon.5c")
+
+# met1 over every source and drain, wide enough for a via to met2
+STRIP = max(MCON + 2 * rule("m1.4"), VIA + 2 * rule("via.4a"))
+# met1 square over one mcon, at least met1's area
+PAD = MCON + 2 * rule("m1.5")
+# poly under a row of poly contacts
+BAR = CONTACT + 2 * rule("licon.8")
+# a tap over one row of licon
+TAP = CONTACT + 2 * rule("licon.5c")
+# buses: met1 as wide as over one row of mcon, and met2 over one via
+BUS = MCON + 2 * rule("m1.4")
+BUS2 = VIA + 2 * rule("via.5a")
+
+# poly contacts on the gate bar keep Magic's distance to p+ diff, rounded up
+BAR_GAP = rule("licon.9") - rule("licon.8") + 5
+
+
+def finger_width(w, fingers):
+    """Each finger's width in nm, from the device's total width in um."""
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers must be a whole number from 1, not {fingers!r}")
+    total = to_nm("w", w)
+    if total % fingers or (total // fingers) % 5:
+        raise RuleError("x.1b", f"w = {w} um in {fingers} fingers puts each finger off the 5 nm grid")
+    finger = total // fingers
+    if finger < rule("difftap.2"):
+        raise RuleError("difftap.2", f"a finger {um(finger)} um wide is under {um(rule('difftap.2'))} um")
+    return finger
+
+
+def finger_devices(prefix, nets, kind, finger, l, count):
+    return [Device(f"{prefix}{number}", nets, MODELS[kind], (("W", um(finger)), ("L", l)))
+            for number in range(1, count + 1)]
+
+
+def gate_length(l):
+    length = to_nm("l", l)
+    if length < rule("poly.1a"):
+        raise RuleError("poly.1a", f"l = {l} um is under {um(rule('poly.1a'))} um")
+    return length
+
+
+def check_kind(kind):
+    if kind not in MODELS:
+        raise ValueError(f"kind must be nfet or pfet, not {kind!r}")
+    return kind
+
+
+def column(low, high, size, space, margin):
+    """Starts of the most cuts of one size that fit between low and high less a margin."""
+    room = high - low - 2 * margin
+    if room < size:
+        raise ValueError(f"no room for a {um(size)} um cut in {um(high - low)} um")
+    count = (room + space) // (size + space)
+    start = low + margin + half_on_grid(room - count * size - (count - 1) * space)
+    return [start + index * (size + space) for index in range(count)]
+
+
+@dataclass
+class Row:
+    """One diffusion of fingers: a net on each source or drain and on each gate, left to right."""
+
+    kind: str
+    x0: int
+    y0: int
+    finger: int
+    length: int
+    regions: tuple
+    gates: tuple
+
+    def __post_init__(self):
+        if len(self.regions) != len(self.gates) + 1:
+            raise ValueError("a row has one more source or drain than gates")
+
+    @property
+    def top(self):
+        return self.y0 + self.finger
+
+    def gate_left(self, index):
+        return self.x0 + OUTER + index * (self.length + INNER)
+
+    @property
+    def x1(self):
+        return self.gate_left(len(self.gates) - 1) + self.length + OUTER
+
+    def contact_left(self, index):
+        if index == 0:
+            return self.x0 + rule("licon.5c")
+        return self.gate_left(index - 1) + self.length + rule("licon.11")
+
+    def strip(self, index):
+        centre = self.contact_left(index) + CONTACT // 2
+        return centre - STRIP // 2, centre + STRIP // 2
+
+    def strips(self, net):
+        return [self.strip(index) for index, name in enumerate(self.regions) if name == net]
+
+    def draw(self, cell):
+        """Diffusion, implant, gates over the diffusion and every source and drain up to met1."""
+        implant = rule("nsd.5a")
+        cell.add("diff", self.x0, self.y0, self.x1, self.top)
+        cell.add(IMPLANTS[self.kind][0], self.x0 - implant, self.y0 - implant, self.x1 + implant, self.top + implant)
+
+        endcap = rule("poly.8")
+        for index in range(len(self.gates)):
+            left = self.gate_left(index)
+            cell.add("poly", left, self.y0 - endcap, left + self.length, self.top + endcap)
+
+        enclosure = rule("licon.5c")
+        licons = column(self.y0, self.top, CONTACT, rule("licon.2"), enclosure)
+        mcons = column(self.y0, self.top, MCON, rule("ct.2"), enclosure)
+        li_low = min(licons[0], mcons[0]) - rule("li.5")
+        li_high = max(licons[-1] + CONTACT, mcons[-1] + MCON) + rule("li.5")
+        for index in range(len(self.regions)):
+            left = self.contact_left(index)
+            for y in licons:
+                cell.add("licon1", left, y, left + CONTACT, y + CONTACT)
+            cell.add("li1", left, li_low, left + CONTACT, li_high)
+            for y in mcons:
+                cell.add("mcon", left, y, left + MCON, y + MCON)
+            x0, x1 = self.strip(index)
+            cell.add("met1", x0, self.y0, x1, self.top)
+
+    def bar(self, cell, index_set, y0, side, net, span=None):
+        """Poly bar joining the gates in index_set at y0, with contacts, li1 and a met1 pad at one side.
+
+        The bar runs from the first gate to the last, or over span. Returns the pad's
+        met1 rectangle.
+        """
+        lefts = [self.gate_left(index) for index in index_set]
+        x0, x1 = span or (min(lefts), max(lefts) + self.length)
+        need = CONTACT + 2 * rule("licon.8a")
+        if x1 - x0 < need:
+            x0 -= half_on_grid(need - (x1 - x0))
+            x1 = x0 + need
+        for left in lefts:
+            if y0 > self.top:
+                cell.add("poly", left, self.top, left + self.length, y0)
+            else:
+                cell.add("poly", left, y0 + BAR, left + self.length, self.y0)
+        cell.add("poly", x0, y0, x1, y0 + BAR)
+
+        contact_y = y0 + rule("licon.8")
+        starts = column(x0, x1, CONTACT, rule("licon.2"), rule("licon.8a"))
+        for x in starts:
+            cell.add("licon1", x, contact_y, x + CONTACT, contact_y + CONTACT)
+        grow = rule("licon.15")
+        cell.add("npc", starts[0] - grow, contact_y - grow, starts[-1] + CONTACT + grow, contact_y + CONTACT + grow)
+
+        # the li1 bar runs out past the outer met1 strips to the pad's mcon
+        edge = rule("m1.5")
+        if side == "left":
+            pad_x1 = self.strip(0)[0] - rule("m1.2")
+            pad_x0 = pad_x1 - PAD
+        else:
+            pad_x0 = self.strip(len(self.regions) - 1)[1] + rule("m1.2")
+            pad_x1 = pad_x0 + PAD
+        li_x0 = min(starts[0] - rule("li.5"), pad_x0 + edge)
+        li_x1 = max(starts[-1] + CONTACT + rule("li.5"), pad_x1 - edge)
+        cell.add("li1", li_x0, contact_y, li_x1, contact_y + CONTACT)
+        cell.add("mcon", pad_x0 + edge, contact_y, pad_x0 + edge + MCON, contact_y + MCON)
+        pad = (pad_x0, contact_y - edge, pad_x1, contact_y + CONTACT + edge)
+        cell.add("met1", *pad)
+        cell.add_pin(net, "met1", *pad)
+        return pad
+
+
+def tap(cell, kind, x0, x1, y0, net):
+    """A body tap strip: p+ in the substrate for an nfet, n+ in its n-well for a pfet."""
+    implant = rule("nsd.5a")
+    cell.add("tap", x0, y0, x1, y0 + TAP)
+    cell.add(IMPLANTS[kind][1], x0 - implant, y0 - implant, x1 + implant, y0 + TAP + implant)
+    contact_y = y0 + rule("licon.5c")
+    licons = column(x0, x1, CONTACT, rule("licon.2"), rule("licon.7"))
+    for x in licons:
+        cell.add("licon1", x, contact_y, x + CONTACT, contact_y + CONTACT)
+    cell.add("li1", licons[0] - rule("li.5"), contact_y, licons[-1] + CONTACT + rule("li.5"), contact_y + CONTACT)
+    for x in column(licons[0], licons[-1] + CONTACT, MCON, rule("ct.2"), 0):
+        cell.add("mcon", x, contact_y, x + MCON, contact_y + MCON)
+    metal = (x0 + rule("m1.5"), contact_y - rule("m1.4"), x1 - rule("m1.5"), contact_y + CONTACT + rule("m1.4"))
+    cell.add("met1", *metal)
+    cell.add_pin(net, "met1", *metal)
+    return metal
+
+
+def bus(cell, strips, y0, y1, net, reach):
+    """A met1 bus across the strips, each strip drawn from the diffusion to the bus."""
+    for x0, x1 in strips:
+        cell.add("met1", x0, min(y0, reach[0]), x1, max(y1, reach[1]))
+    rect = (min(x0 for x0, _ in strips), y0, max(x1 for _, x1 in strips), y1)
+    cell.add("met1", *rect)
+    cell.add_pin(net, "met1", *rect)
+    return rect
+
+
+def nwell(cell, x0, y0, x1, y1):
+    enclosure = max(rule("difftap.8"), rule("difftap.10"))
+    cell.add("nwell", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
+
+
+# from the bottom of a device's tap: tap, source bus, diffusion, gate bar, drain bus
+SOURCE_BUS_Y = TAP - rule("licon.5c") + rule("m1.4") + rule("m1.2")
+DIFF_Y = SOURCE_BUS_Y + BUS + rule("m1.2")
+
+
+def device_row(kind, x0, finger, length, fingers, source, drain):
+    regions = tuple(source if index % 2 == 0 else drain for index in range(fingers + 1))
+    return Row(kind, x0, DIFF_Y, finger, length, regions, ("G",) * fingers)
+
+
+def draw_devices(cell, rows, gate_nets, gate_sides, body_nets, source, drain):
+    """Rows side by side with their taps, joined by the source bus below and the drain bus above."""
+    pads = []
+    for row, gate, side in zip(rows, gate_nets, gate_sides):
+        row.draw(cell)
+        pads.append(row.bar(cell, range(len(row.gates)), row.top + BAR_GAP, side, gate))
+
+    drain_y = max(pad[3] for pad in pads) + rule("m1.2")
+    source_strips = [strip for row in rows for strip in row.strips(source)]
+    drain_strips = [strip for row in rows for strip in row.strips(drain)]
+    bus(cell, source_strips, SOURCE_BUS_Y, SOURCE_BUS_Y + BUS, source, (SOURCE_BUS_Y, DIFF_Y))
+    bus(cell, drain_strips, drain_y, drain_y + BUS, drain, (rows[0].y0, drain_y + BUS))
+
+    for row, pad, body in zip(rows, pads, body_nets):
+        x0, x1 = min(row.x0, pad[0]), max(row.x1, pad[2])
+        tap(cell, row.kind, x0, x1, 0, body)
+        if row.kind == "pfet":
+            nwell(cell, x0, 0, x1, row.top)
+
+
+def mos(kind, w, l, fingers=1, name=None):
+    """One nfet_01v8 or pfet_01v8 of total width w in fingers, with its body tap below.
+
+    Ports D G S B. Sources and drains alternate from the left, starting with a source.
+    """
+    kind = check_kind(kind)
+    finger, length = finger_width(w, fingers), gate_length(l)
+    cell = Cell(name or f"{kind}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p"), ("D", "G", "S", "B"))
+    row = device_row(kind, 0, finger, length, fingers, "S", "D")
+    draw_devices(cell, [row], ["G"], ["left"], ["B"], "S", "D")
+    cell.devices += finger_devices("XM", ("D", "G", "S", "B"), kind, finger, l, fingers)
+    return cell
+
+
+def tgate(wn, wp, l, fingers=1, name=None):
+    """An nfet and a pfet from A to B, gates EN and ENB, bodies on VSS and VDD.
+
+    The nfet sits on the left with its gate pad on the left edge, the pfet on the
+    right in its own n-well with its gate pad on the right edge.
+    """
+    length = gate_length(l)
+    n_finger, p_finger = finger_width(wn, fingers), finger_width(wp, fingers)
+    ports = ("A", "B", "EN", "ENB", "VDD", "VSS")
+    cell = Cell(name or f"tgate_n{wn:g}_p{wp:g}_l{l:g}_f{fingers}".replace(".", "p"), ports)
+
+    # the n-well keeps its distance from the n+ diff, and the implants of the two
+    # devices keep theirs from each other
+    nfet = device_row("nfet", 0, n_finger, length, fingers, "A", "B")
+    gap = max(rule("difftap.9") + rule("difftap.8"), rule("nsd.1") + 2 * rule("nsd.5a"))
+    pfet = device_row("pfet", nfet.x1 + gap, p_finger, length, fingers, "A", "B")
+    draw_devices(cell, [nfet, pfet], ["EN", "ENB"], ["left", "right"], ["VSS", "VDD"], "A", "B")
+
+    cell.devices += finger_devices("XMN", ("B", "EN", "A", "VSS"), "nfet", n_finger, l, fingers)
+    cell.devices += finger_devices("XMP", ("B", "ENB", "A", "VDD"), "pfet", p_finger, l, fingers)
+    return cell
+
+
+# Order of the two-finger units, each a drain between two gates of one device with
+# sources outside. ABBA puts both centroids on the row's centre; both orders give
+# each drain the same number of diffusions and leave sources at the ends.
+PATTERNS = {"ABBA": "ABBA", "interdigitated": "AB"}
+
+
+def pair_row(pattern, fingers):
+    """Region and gate nets of the pair's row, left to right, with a dummy at each end."""
+    if pattern not in PATTERNS:
+        raise ValueError(f"pattern must be one of {', '.join(PATTERNS)}, not {pattern!r}")
+    repeat = 2 * PATTERNS[pattern].count("A")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < repeat or fingers % repeat:
+        raise ValueError(f"the {pattern} pair needs fingers in multiples of {repeat}, not {fingers!r}")
+    units = PATTERNS[pattern] * (fingers // repeat)
+    order = "".join(device * 2 for device in units)
+
+    regions = ["S" if index % 2 == 0 else "D" + order[index - 1] for index in range(len(order) + 1)]
+    for index, device in enumerate(order):
+        if sorted((regions[index], regions[index + 1])) != ["D" + device, "S"]:
+            raise ValueError(f"finger {index} of {order} does not lie between S and D{device}")
+    return ("S", *regions, "S"), ("B", *("G" + device for device in order), "B")
+
+
+def bus2(cell, strips, y0, net, row, span):
+    """A met2 bus over span, above or below the row, joined by one via to each strip."""
+    via_y = y0 + rule("via.5a")
+    for x0, x1 in strips:
+        if y0 > row.top:
+            cell.add("met1", x0, row.y0, x1, y0 + BUS2)
+        else:
+            cell.add("met1", x0, y0, x1, row.top)
+        via_x = x0 + half_on_grid(x1 - x0 - VIA)
+        cell.add("via", via_x, via_y, via_x + VIA, via_y + VIA)
+    rect = (span[0], y0, span[1], y0 + BUS2)
+    cell.add("met2", *rect)
+    cell.add_pin(net, "met2", *rect)
+    return rect
+
+
+def dummy_tie(cell, row, index, y0, side, tap_li):
+    """A dummy finger's poly run down to a contact at y0, and li1 out to the side tap."""
+    left = row.gate_left(index)
+    width = max(row.length, CONTACT + 2 * rule("licon.8a"))
+    x0 = left + row.length - width if side == "left" else left
+    cell.add("poly", left, y0, left + row.length, row.y0)
+    cell.add("poly", x0, y0, x0 + width, y0 + BAR)
+    contact_x = x0 + half_on_grid(width - CONTACT)
+    contact_y = y0 + rule("licon.8")
+    cell.add("licon1", contact_x, contact_y, contact_x + CONTACT, contact_y + CONTACT)
+    grow = rule("licon.15")
+    cell.add("npc", contact_x - grow, contact_y - grow, contact_x + CONTACT + grow, contact_y + CONTACT + grow)
+    if side == "left":
+        cell.add("li1", tap_li, contact_y, contact_x + CONTACT + rule("li.5"), contact_y + CONTACT)
+    else:
+        cell.add("li1", contact_x - rule("li.5"), contact_y, tap_li, contact_y + CONTACT)
+
+
+def side_tap(cell, x0, y0, y1, net):
+    """A vertical p+ tap strip; returns its li1 and met1 rectangles."""
+    implant = rule("nsd.5a")
+    cell.add("tap", x0, y0, x0 + TAP, y1)
+    cell.add("psdm", x0 - implant, y0 - implant, x0 + TAP + implant, y1 + implant)
+    contact_x = x0 + rule("licon.5c")
+    licons = column(y0, y1, CONTACT, rule("licon.2"), rule("licon.7"))
+    for y in licons:
+        cell.add("licon1", contact_x, y, contact_x + CONTACT, y + CONTACT)
+    li = (contact_x, licons[0] - rule("li.5"), contact_x + CONTACT, licons[-1] + CONTACT + rule("li.5"))
+    cell.add("li1", *li)
+    mcons = column(licons[0], licons[-1] + CONTACT, MCON, rule("ct.2"), 0)
+    for y in mcons:
+        cell.add("mcon", contact_x, y, contact_x + MCON, y + MCON)
+    metal = (contact_x - rule("m1.4"), y0 + rule("m1.5"), contact_x + CONTACT + rule("m1.4"), y1 - rule("m1.5"))
+    cell.add("met1", *metal)
+    cell.add_pin(net, "met1", *metal)
+    return li, metal
+
+
+def pair(w, l, fingers, pattern="ABBA", name=None):
+    """Two matched nfets of total width w each, on one diffusion with a dummy finger at each end.
+
+    Ports DA DB GA GB S B. The dummies' gates are on B and both their sides on S, so
+    they carry no current. The two halves mirror each other top to bottom: GA, DA
+    and one S bus above the row, GB, DB and the other S bus below it, with DA and
+    DB on met2 the same distance from the diffusion, so each drain's strips cross
+    the same sources. GA leaves on the left and GB on the right, and B on the p+
+    taps at both sides, joined by met1 along the bottom.
+    """
+    length = gate_length(l)
+    finger = finger_width(w, fingers)
+    regions, gates = pair_row(pattern, fingers)
+    label = {"ABBA": "abba", "interdigitated": "inter"}[pattern]
+    cell = Cell(name or f"pair_{label}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p"),
+                ("DA", "DB", "GA", "GB", "S", "B"))
+
+    # from the bottom: tap tie and dummy contacts, source bus, drain bus B, the row
+    # with gate bar B below it, gate bar A above, drain bus A, source bus
+    tie_y = 0
+    source_low = rule("m1.5") + BUS + rule("m1.2")
+    drain_b = source_low + BUS + rule("m1.2")
+    diff_y = drain_b + BUS2 + rule("m1.2")
+    gate_b = diff_y - rule("poly.8") - rule("poly.2") - BAR
+    if gate_b < tie_y + CONTACT + 2 * rule("licon.15") + rule("npc.2"):
+        raise ValueError("the dummies' contacts come too close to gate bar B")
+    row = Row("nfet", 0, diff_y, finger, length, regions, gates)
+    row.draw(cell)
+    gate_a = row.top + rule("poly.8") + rule("poly.2")
+    drain_a = row.top + rule("m1.2")
+    source_high = drain_a + BUS2 + rule("m1.2")
+
+    # both gate bars run the length of the active fingers, as both drain buses do
+    active = row.gate_left(1), row.gate_left(len(gates) - 2) + length
+    pad_a = row.bar(cell, [index for index, net in enumerate(gates) if net == "GA"], gate_a, "left", "GA", active)
+    pad_b = row.bar(cell, [index for index, net in enumerate(gates) if net == "GB"], gate_b, "right", "GB", active)
+    # both drain buses run over every drain, so each sees the same sources below it
+    drains = row.strips("DA") + row.strips("DB")
+    span = min(x0 for x0, _ in drains), max(x1 for _, x1 in drains)
+    bus2(cell, row.strips("DA"), drain_a, "DA", row, span)
+    bus2(cell, row.strips("DB"), drain_b, "DB", row, span)
+    bus(cell, row.strips("S"), source_low, source_low + BUS, "S", (source_low, row.top))
+    bus(cell, row.strips("S"), source_high, source_high + BUS, "S", (row.y0, source_high + BUS))
+
+    # the side taps' met1 clears the gate pads, which leaves their li1 clear of the gate bars
+    top = source_high + BUS
+    left_x = pad_a[0] - rule("m1.2") - (rule("licon.5c") + CONTACT + rule("m1.4"))
+    right_x = pad_b[2] + rule("m1.2") - (rule("licon.5c") - rule("m1.4"))
+    left_li, left_metal = side_tap(cell, left_x, 0, top, "B")
+    right_li, right_metal = side_tap(cell, right_x, 0, top, "B")
+    cell.add("met1", left_metal[0], left_metal[1], right_metal[2], left_metal[1] + BUS)
+
+    dummy_tie(cell, row, 0, tie_y, "left", left_li[0])
+    dummy_tie(cell, row, len(gates) - 1, tie_y, "right", right_li[2])
+
+    cell.devices += finger_devices("XA", ("DA", "GA", "S", "B"), "nfet", finger, l, fingers)
+    cell.devices += finger_devices("XB", ("DB", "GB", "S", "B"), "nfet", finger, l, fingers)
+    cell.devices += finger_devices("XD", ("S", "B", "S", "B"), "nfet", finger, l, 2)
+    return cell
