@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 UNITS := u6 u8
 
-.PHONY: all layouts netlist test model-bench coupling signoff sample-switch clean
+.PHONY: all layouts netlist test model-bench coupling signoff sample-switch ron clean
 
 all: layouts
 
@@ -40,6 +40,10 @@ coupling: all
 	  signoff extract signoff/cdac.toml cc_array_$$unit -D unit=$$unit || exit 1; \
 	  $(PY) -m cdac.coupling build/extracted/cc_array_$$unit.spice --cell cc_array_$$unit || exit 1; \
 	done
+
+# transmission-gate on-resistance of both tgate cells, extracted, at tt, ss and ff
+ron: all
+	$(PY) benches/ron.py tgate_n1_p1_l0p15_f1 tgate_n4_p8_l0p15_f4 --run "make ron"
 
 signoff: all
 	signoff run signoff/cdac.toml

@@ -8,23 +8,44 @@ class MeasureError(ValueError):
     pass
 
 
-def read_printed(text, prefix, count):
-    """Values printed as 'PREFIX017 = 1.234e-01' for the indices 0 to count - 1."""
-    pattern = re.compile(rf"^{re.escape(prefix)}(\d+)\s*=\s*(\S+)\s*$")
-    values = {}
+NGSPICE_FAILURE = re.compile(r"error|aborted|iteration limit|singular matrix|timestep too small", re.IGNORECASE)
+
+
+def ngspice_failure(log):
+    """The first line of an ngspice log that reports a failed run, or None."""
+    for line in log.splitlines():
+        if NGSPICE_FAILURE.search(line):
+            return line.strip()
+    return None
+
+
+def printed(text, prefix, pattern):
+    """(line number, name, value) of every line that starts with prefix.
+
+    pattern matches the whole line and holds two groups, the name and the number.
+    """
     for number, line in enumerate(text.splitlines(), 1):
         if not line.startswith(prefix):
             continue
         match = pattern.match(line)
         if not match:
             raise MeasureError(f"line {number} can't be read: {line!r}")
-        index = int(match.group(1))
+        name, field = match.groups()
         try:
-            value = float(match.group(2))
+            value = float(field)
         except ValueError:
             raise MeasureError(f"line {number} holds no number: {line!r}") from None
         if not math.isfinite(value):
-            raise MeasureError(f"line {number} holds {value} for {prefix}{index}")
+            raise MeasureError(f"line {number} holds {value} for {name}")
+        yield number, name, value
+
+
+def read_printed(text, prefix, count):
+    """Values printed as 'PREFIX017 = 1.234e-01' for the indices 0 to count - 1."""
+    pattern = re.compile(rf"^({re.escape(prefix)}\d+)\s*=\s*(\S+)\s*$")
+    values = {}
+    for number, name, value in printed(text, prefix, pattern):
+        index = int(name[len(prefix):])
         if index in values:
             raise MeasureError(f"{prefix}{index} is printed twice (line {number})")
         if index >= count:
@@ -35,6 +56,27 @@ def read_printed(text, prefix, count):
         shown = ", ".join(str(index) for index in missing[:8])
         raise MeasureError(f"{len(missing)} of {count} values of {prefix} are missing: {shown}")
     return [values[index] for index in range(count)]
+
+
+def read_named(text, prefix, names):
+    """Values printed as 'NAME = 1.234e-01', for exactly the given names, each once.
+
+    Every line that starts with prefix must be one of them.
+    """
+    pattern = re.compile(rf"^({re.escape(prefix)}\S*)\s*=\s*(\S+)\s*$")
+    expected = set(names)
+    values = {}
+    for number, name, value in printed(text, prefix, pattern):
+        if name not in expected:
+            raise MeasureError(f"line {number} prints {name}, which is not one of the {len(expected)} expected")
+        if name in values:
+            raise MeasureError(f"{name} is printed twice (line {number})")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        shown = ", ".join(missing[:8])
+        raise MeasureError(f"{len(missing)} of {len(expected)} values of {prefix} are missing: {shown}")
+    return {name: values[name] for name in names}
 
 
 def model_error(model, simulated):

@@ -110,7 +110,9 @@ Plan review
      - medium
      - VCM is 0.6 V through nfets, and the VIN and VREF gates are sized from their
        on-resistance over 0 to 1.2 V at ss -40 C.
-     - not built yet (the transmission-gate on-resistance bench and the settle bench)
+     - ``make ron`` measures both transmission-gate cells on their extracted netlists
+       (``doc/tgate_ron.rst``): the 1 um gate reads 57.6 kOhm at 0.9 V and 176 kOhm
+       at 1.0 V at ss -40 C. The settle bench is not built yet.
    * - R11
      - V_0 is 0, so the relative model error at code 0 is 0/0.
      - low

@@ -1,9 +1,9 @@
-import importlib.util
 import sys
 from pathlib import Path
 
 import pytest
 
+from bench_loader import load_bench
 from cdac import model, plan, spice
 from cdac.measure import MeasureError, model_error, read_printed
 from tiles import mim_capacitance
@@ -11,15 +11,7 @@ from tiles import mim_capacitance
 ROOT = Path(__file__).resolve().parents[1]
 LIMIT = 1e-4
 
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = load_bench("model")
 CU = mim_capacitance(6.0, 6.0)[0]
 PLANNED = bench.planned_array()
 CASE = ROOT / "tests" / "cases" / "split_2_2.spice"

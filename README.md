@@ -19,6 +19,9 @@ that names the rule as the kit's DRC deck does (`capm.1: capm w = 0.995 um, unde
 | Capacitor array | `tiles.cc_array(name, w, l, pitch, core, groups, nodes)` | `cc_array_u6`, `cc_array_u8`, the block's 8 x 8 map |
 | Via stack | `tiles.via_stack(bottom, top, width, height)` | `via_li1_met5`, `via_met2_met4` |
 | Strap | `tiles.strap(bottom, top, width, length)` | `strap_met1_met2`, `strap_met3_met4` |
+| Transistor | `tiles.mos(kind, w, l, fingers)` | `nfet_w1_l0p15_f1`, `nfet_w4_l0p15_f4`, `pfet_w2_l0p5_f1`, `pfet_w8_l0p15_f4` |
+| Transmission gate | `tiles.tgate(wn, wp, l, fingers)` | `tgate_n1_p1_l0p15_f1`, `tgate_n4_p8_l0p15_f4` |
+| Matched pair | `tiles.pair(w, l, fingers, pattern)` | `pair_abba_w4_l0p5_f4`, `pair_inter_w2_l0p5_f2` |
 
 `tiles.mim_capacitance(w, l, cap)` gives one unit's capacitance and relative mismatch
 sigma from the kit's model at the nominal, high or low cap corner. The benches read
@@ -34,7 +37,12 @@ capacitors.
 refuses to break, and the coupling of the extracted array, which `make coupling`
 prints and `tests/test_array_coupling.py` holds to 0.05 LSB per bit.
 
-The block, the other tiles and the other benches are not built yet. `signoff/pending` lists
+`doc/transistors.rst` describes the nfet and pfet rows that the transistor, the
+transmission gate and the matched pair are drawn from, and `doc/tgate_ron.rst` the
+transmission gate's on-resistance over the signal range and corners, from which the
+VREF switches are sized.
+
+The block, the guard ring and the other benches are not built yet. `signoff/pending` lists
 every row and part of the specification that is still open, and `doc/cdac8.rst` holds
 the rules that the block will be driven by.
 
@@ -50,9 +58,11 @@ make test     # the tests, the model bench, then our connectivity check on every
 
 `make netlist` rewrites the committed schematics under `netlist/` from the sizing
 plan, `make coupling` extracts the block's array at both sizes and prints its
-coupling report, and `make sample-switch` runs the schematic-level sampling study of
-`doc/design_review.rst`. The tests call `signoff extract` on the array. `make`
-installs gdstk, numpy, sympy and pytest from PyPI. jinja2 (extra `datasheet`) is
+coupling report, `make ron` extracts both transmission gates and writes their
+on-resistance table (`doc/tgate_ron.rst`), and `make sample-switch` runs the
+schematic-level sampling study of `doc/design_review.rst`. The tests call `signoff
+extract` on the array and on the smaller transmission gate. `make` installs gdstk,
+numpy, sympy and pytest from PyPI. jinja2 (extra `datasheet`) is
 declared in `pyproject.toml` and joins the install when the datasheet writer that
 imports it is built.
 
