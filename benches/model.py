@@ -3,14 +3,12 @@
 
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 from fractions import Fraction
 from pathlib import Path
 
 from cdac import model, plan, spice
-from cdac.measure import MeasureError, model_error, read_printed
+from cdac.measure import MeasureError, model_error, read_printed, run_ngspice
 from tiles import mim_capacitance
 
 CASES = {
@@ -20,7 +18,6 @@ CASES = {
     "alpha_0p1_beta_0p2_bit1_minus_2pct": {"alpha": 0.1, "beta": 0.2, "errors": {1: -0.02}},
 }
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset rndseed=11\n"
 
 
 def planned_array(unit="u6"):
@@ -64,22 +61,9 @@ def deck(name, array, vref):
 
 def simulate(name, array, vref, folder):
     """ngspice's V(TOP) for every code; raises when the run fails."""
-    if shutil.which("ngspice") is None:
-        raise MeasureError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck(name, array, vref))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise MeasureError(f"ngspice exited with {run.returncode} on {name}.sp")
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise MeasureError(f"ngspice reported on {name}.sp: {errors[0]}")
-    return read_printed(log, "vxx", 2 ** array.bits)
+    return read_printed(run_ngspice(folder, f"{name}.sp"), "vxx", 2 ** array.bits)
 
 
 def modelled(array, vref):

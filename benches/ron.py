@@ -4,14 +4,14 @@
 import argparse
 import datetime
 import os
-import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cdac.measure import MeasureError, ngspice_failure, read_named
+from cdac import spice
+from cdac.measure import MeasureError, read_named, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ron.sp"
@@ -21,7 +21,6 @@ PORTS = ("A", "B", "EN", "ENB", "VDD", "VSS")
 CORNERS = {"tt": 27, "ss": -40, "ff": 85}
 CASES = ("tg", "tg_vref", "n", "p", "p_vref")
 SIGNALS_MV = (0, 300, 600, 900, 1000, 1200)
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset rndseed=11\n"
 
 # below 1 nS a reading is junction and subthreshold leakage, not a channel
 OFF_SIEMENS = 1e-9
@@ -65,23 +64,23 @@ def read_netlist(path, cell):
     if not path.is_file():
         raise MeasureError(f"{path} does not exist")
     text = path.read_text()
-    header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not header:
-        raise MeasureError(f"{path} holds no subcircuit {cell}")
-    ports = tuple(port.upper() for port in header.group(1).split())
+    try:
+        elements = spice.leaves(text, cell)
+        ports = tuple(spice.subcircuits(text)[cell.lower()][0])
+    except spice.NetlistError as error:
+        raise MeasureError(f"{path}: {error}") from None
     if ports != PORTS:
         raise MeasureError(f"{cell} has the ports {' '.join(ports)}, the bench needs {' '.join(PORTS)}")
 
+    kinds = {f"{spice.KIT}nfet_01v8": "nfet", f"{spice.KIT}pfet_01v8": "pfet"}
     widths = {"nfet": 0.0, "pfet": 0.0}
-    for line in text.splitlines():
-        device = re.search(r"\bsky130_fd_pr__([np]fet)_01v8\b", line)
-        if not device or not line.lower().startswith("x"):
+    for number, name, _, model, params, _ in elements:
+        if model not in kinds:
             continue
-        width = re.search(r"\bw\s*=\s*([0-9.eE+-]+)", line, re.IGNORECASE)
-        if not width:
-            raise MeasureError(f"{path}: no width on {line.strip()!r}")
-        count = re.search(r"\b(?:m|mult)\s*=\s*([0-9]+)", line, re.IGNORECASE)
-        widths[device.group(1)] += float(width.group(1)) * (int(count.group(1)) if count else 1)
+        try:
+            widths[kinds[model]] += float(params["w"]) * float(params.get("m", params.get("mult", "1")))
+        except (KeyError, ValueError):
+            raise MeasureError(f"{path}: line {number}: {name} needs a numeric w") from None
     for kind, width in widths.items():
         if width <= 0:
             raise MeasureError(f"{path} holds no {kind}_01v8 in {cell}")
@@ -106,7 +105,6 @@ def extract(cells, to=None):
 
 def prepare(folder, cell, netlist, corner):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "header.spice").write_text(f"{library(corner)}\n.temp {CORNERS[corner]}\n")
     wrapper = f"\n.subckt dut {' '.join(PORTS)}\nx1 {' '.join(PORTS)} {cell}\n.ends dut\n"
     (folder / "dut.spice").write_text(netlist + wrapper)
@@ -115,19 +113,7 @@ def prepare(folder, cell, netlist, corner):
 
 def simulate(folder):
     """The printed on-resistances of one run folder."""
-    if shutil.which("ngspice") is None:
-        raise MeasureError("ngspice is not on PATH")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "ron.log").write_text(log)
-    if run.returncode != 0:
-        raise MeasureError(f"ngspice exited with {run.returncode} in {folder}")
-    failure = ngspice_failure(log)
-    if failure:
-        raise MeasureError(f"ngspice reported in {folder}: {failure}")
-    return read_named(log, "ron_", names())
+    return read_named(run_ngspice(folder, "ron.sp"), "ron_", names())
 
 
 def judge(values, where):

@@ -1,7 +1,10 @@
-"""Figures read from ngspice output."""
+"""ngspice runs and the figures read from their output."""
 
 import math
+import os
 import re
+import shutil
+import subprocess
 
 
 class MeasureError(ValueError):
@@ -17,6 +20,27 @@ def ngspice_failure(log):
         if NGSPICE_FAILURE.search(line):
             return line.strip()
     return None
+
+
+# one thread and a fixed seed in every run folder
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset rndseed=11\n"
+
+
+def run_ngspice(folder, deck):
+    """ngspice's log of the deck in folder, written beside it; raises when the run fails."""
+    if shutil.which("ngspice") is None:
+        raise MeasureError("ngspice is not on PATH")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / deck).with_suffix(".log").write_text(log)
+    if run.returncode != 0:
+        raise MeasureError(f"ngspice exited with {run.returncode} on {deck} in {folder}")
+    failure = ngspice_failure(log)
+    if failure:
+        raise MeasureError(f"ngspice reported on {deck} in {folder}: {failure}")
+    return log
 
 
 def printed(text, prefix, pattern):

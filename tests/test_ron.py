@@ -132,6 +132,9 @@ def test_netlist_widths_count_fingers_and_multipliers():
     (("A B EN ENB VDD VSS", "B A EN ENB VDD VSS"), "has the ports B A EN ENB VDD VSS"),
     (("tgate_fingers A", "other A"), "holds no subcircuit tgate_fingers"),
     (("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"), "holds no pfet_01v8"),
+    (("w=2 l=0.15 m=2", "l=0.15 m=2"), "X2 needs a numeric w"),
+    (("w=2 l=0.15 m=2", "w=2u0 l=0.15 m=2"), "X2 needs a numeric w"),
+    ((".ends tgate_fingers", ""), "has no .ends"),
 ])
 def test_wrong_netlist_fails(tmp_path, change, message):
     path = tmp_path / "tgate_fingers.spice"
@@ -245,8 +248,10 @@ def test_hand_calculation_agrees_with_the_bench(tmp_path):
     assert abs(hand / simulated - 1) < 0.3, f"hand {hand:.0f} Ohm, bench {simulated:.0f} Ohm"
 
 
-def test_run_folder_holds_one_thread_a_seed_and_the_corner(tmp_path):
+def test_run_folder_holds_one_thread_a_seed_and_the_corner(tmp_path, monkeypatch):
     bench.prepare(tmp_path, "tgate_fingers", (CASES / "tgate_fingers.spice").read_text(), "ss")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", GOOD, 0))
+    bench.simulate(tmp_path)
     init = (tmp_path / ".spiceinit").read_text().splitlines()
     assert "set num_threads=1" in init and "set ngbehavior=hsa" in init
     assert any(re.fullmatch(r"set rndseed=\d+", line) for line in init)

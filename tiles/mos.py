@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from .cell import Cell, Device
 from .kit import RuleError, half_on_grid, rule, to_nm, um
+from .vias import column
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
@@ -63,16 +64,6 @@ def check_kind(kind):
     if kind not in MODELS:
         raise ValueError(f"kind must be nfet or pfet, not {kind!r}")
     return kind
-
-
-def column(low, high, size, space, margin):
-    """Starts of the most cuts of one size that fit between low and high less a margin."""
-    room = high - low - 2 * margin
-    if room < size:
-        raise ValueError(f"no room for a {um(size)} um cut in {um(high - low)} um")
-    count = (room + space) // (size + space)
-    start = low + margin + half_on_grid(room - count * size - (count - 1) * space)
-    return [start + index * (size + space) for index in range(count)]
 
 
 @dataclass
@@ -184,22 +175,31 @@ class Row:
         return pad
 
 
-def tap(cell, kind, x0, x1, y0, net):
-    """A body tap strip: p+ in the substrate for an nfet, n+ in its n-well for a pfet."""
+def tap(cell, kind, start, end, edge, net, along="x"):
+    """A body tap strip from start to end along x or y, its side at edge.
+
+    p+ in the substrate for an nfet, n+ in its n-well for a pfet. Returns its li1 and
+    met1 rectangles.
+    """
+    def put(layer, u0, v0, u1, v1):
+        rect = (u0, v0, u1, v1) if along == "x" else (v0, u0, v1, u1)
+        cell.add(layer, *rect)
+        return rect
+
     implant = rule("nsd.5a")
-    cell.add("tap", x0, y0, x1, y0 + TAP)
-    cell.add(IMPLANTS[kind][1], x0 - implant, y0 - implant, x1 + implant, y0 + TAP + implant)
-    contact_y = y0 + rule("licon.5c")
-    licons = column(x0, x1, CONTACT, rule("licon.2"), rule("licon.7"))
-    for x in licons:
-        cell.add("licon1", x, contact_y, x + CONTACT, contact_y + CONTACT)
-    cell.add("li1", licons[0] - rule("li.5"), contact_y, licons[-1] + CONTACT + rule("li.5"), contact_y + CONTACT)
-    for x in column(licons[0], licons[-1] + CONTACT, MCON, rule("ct.2"), 0):
-        cell.add("mcon", x, contact_y, x + MCON, contact_y + MCON)
-    metal = (x0 + rule("m1.5"), contact_y - rule("m1.4"), x1 - rule("m1.5"), contact_y + CONTACT + rule("m1.4"))
-    cell.add("met1", *metal)
+    put("tap", start, edge, end, edge + TAP)
+    put(IMPLANTS[kind][1], start - implant, edge - implant, end + implant, edge + TAP + implant)
+    across = edge + rule("licon.5c")
+    licons = column(start, end, CONTACT, rule("licon.2"), rule("licon.7"))
+    for u in licons:
+        put("licon1", u, across, u + CONTACT, across + CONTACT)
+    li = put("li1", licons[0] - rule("li.5"), across, licons[-1] + CONTACT + rule("li.5"), across + CONTACT)
+    for u in column(licons[0], licons[-1] + CONTACT, MCON, rule("ct.2"), 0):
+        put("mcon", u, across, u + MCON, across + MCON)
+    metal = put("met1", start + rule("m1.5"), across - rule("m1.4"), end - rule("m1.5"),
+                across + CONTACT + rule("m1.4"))
     cell.add_pin(net, "met1", *metal)
-    return metal
+    return li, metal
 
 
 def bus(cell, strips, y0, y1, net, reach):
@@ -341,26 +341,6 @@ def dummy_tie(cell, row, index, y0, side, tap_li):
         cell.add("li1", contact_x - rule("li.5"), contact_y, tap_li, contact_y + CONTACT)
 
 
-def side_tap(cell, x0, y0, y1, net):
-    """A vertical p+ tap strip; returns its li1 and met1 rectangles."""
-    implant = rule("nsd.5a")
-    cell.add("tap", x0, y0, x0 + TAP, y1)
-    cell.add("psdm", x0 - implant, y0 - implant, x0 + TAP + implant, y1 + implant)
-    contact_x = x0 + rule("licon.5c")
-    licons = column(y0, y1, CONTACT, rule("licon.2"), rule("licon.7"))
-    for y in licons:
-        cell.add("licon1", contact_x, y, contact_x + CONTACT, y + CONTACT)
-    li = (contact_x, licons[0] - rule("li.5"), contact_x + CONTACT, licons[-1] + CONTACT + rule("li.5"))
-    cell.add("li1", *li)
-    mcons = column(licons[0], licons[-1] + CONTACT, MCON, rule("ct.2"), 0)
-    for y in mcons:
-        cell.add("mcon", contact_x, y, contact_x + MCON, y + MCON)
-    metal = (contact_x - rule("m1.4"), y0 + rule("m1.5"), contact_x + CONTACT + rule("m1.4"), y1 - rule("m1.5"))
-    cell.add("met1", *metal)
-    cell.add_pin(net, "met1", *metal)
-    return li, metal
-
-
 def pair(w, l, fingers, pattern="ABBA", name=None):
     """Two matched nfets of total width w each, on one diffusion with a dummy finger at each end.
 
@@ -409,8 +389,8 @@ def pair(w, l, fingers, pattern="ABBA", name=None):
     top = source_high + BUS
     left_x = pad_a[0] - rule("m1.2") - (rule("licon.5c") + CONTACT + rule("m1.4"))
     right_x = pad_b[2] + rule("m1.2") - (rule("licon.5c") - rule("m1.4"))
-    left_li, left_metal = side_tap(cell, left_x, 0, top, "B")
-    right_li, right_metal = side_tap(cell, right_x, 0, top, "B")
+    left_li, left_metal = tap(cell, "nfet", 0, top, left_x, "B", along="y")
+    right_li, right_metal = tap(cell, "nfet", 0, top, right_x, "B", along="y")
     cell.add("met1", left_metal[0], left_metal[1], right_metal[2], left_metal[1] + BUS)
 
     dummy_tie(cell, row, 0, tie_y, "left", left_li[0])

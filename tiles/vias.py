@@ -12,6 +12,16 @@ def check_metal(layer, width, height):
         raise RuleError(area_rule, f"{layer} area {width * height / 1e6:g} um2, under {rule(area_rule) / 1e6:g} um2")
 
 
+def column(low, high, size, space, margin):
+    """Starts of the most cuts of one size that fit between low and high less a margin, centred."""
+    room = high - low - 2 * margin
+    if room < size:
+        raise ValueError(f"no room for a {um(size)} um cut in {um(high - low)} um")
+    count = (room + space) // (size + space)
+    start = low + margin + half_on_grid(room - count * size - (count - 1) * space)
+    return [start + index * (size + space) for index in range(count)]
+
+
 def cut_array(cell, cut, x0, y0, x1, y1, margin_rule=None):
     """The largest array of cuts inside the box less a margin; returns the count.
 
@@ -20,23 +30,15 @@ def cut_array(cell, cut, x0, y0, x1, y1, margin_rule=None):
     if margin_rule is None:
         margin_rule = max((name for name in (cut.enclosure_below, cut.enclosure_above) if name), key=rule)
     margin, size, space = rule(margin_rule), rule(cut.size), rule(cut.space)
-    counts = []
-    for low, high in ((x0, x1), (y0, y1)):
-        room = high - low - 2 * margin
-        if room < size:
-            raise RuleError(margin_rule, f"a {um(size)} um {cut.layer} with {um(margin)} um all round "
-                            f"needs {um(size + 2 * margin)} um, got {um(high - low)} um")
-        counts.append((room + space) // (size + space))
-    starts = []
-    for (low, high), count in zip(((x0, x1), (y0, y1)), counts):
-        span = count * size + (count - 1) * space
-        starts.append(low + margin + half_on_grid(high - low - 2 * margin - span))
-    pitch = size + space
-    for column in range(counts[0]):
-        for row in range(counts[1]):
-            cx, cy = starts[0] + column * pitch, starts[1] + row * pitch
-            cell.add(cut.layer, cx, cy, cx + size, cy + size)
-    return counts[0] * counts[1]
+    if min(x1 - x0, y1 - y0) - 2 * margin < size:
+        raise RuleError(margin_rule, f"a {um(size)} um {cut.layer} with {um(margin)} um all round "
+                        f"needs {um(size + 2 * margin)} um, got {um(min(x1 - x0, y1 - y0))} um")
+    xs = column(x0, x1, size, space, margin)
+    ys = column(y0, y1, size, space, margin)
+    for x in xs:
+        for y in ys:
+            cell.add(cut.layer, x, y, x + size, y + size)
+    return len(xs) * len(ys)
 
 
 def layer_range(bottom, top):
