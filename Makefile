@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 UNITS := u6 u8
 
-.PHONY: all layouts netlist test model-bench coupling signoff sample-switch ron clean
+.PHONY: all layouts netlist test rings model-bench coupling signoff sample-switch ron clean
 
 all: layouts
 
@@ -25,10 +25,21 @@ test: all
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory model-bench
 	for unit in $(UNITS); do \
-	  for gds in build/$$unit/gds/via_*.gds build/$$unit/gds/strap_*.gds; do \
+	  for gds in build/$$unit/gds/via_*.gds build/$$unit/gds/strap_*.gds build/$$unit/gds/ring_*.gds; do \
 	    $(PY) -m tiles.checks connected $$gds $$(basename $$gds .gds) || exit 1; \
 	  done; \
 	done
+	$(MAKE) --no-print-directory rings
+
+# every guard ring closed in tap, li1 and met1; reads the layouts as built
+rings:
+	status=0; \
+	for unit in $(UNITS); do \
+	  for gds in build/$$unit/gds/ring_*.gds; do \
+	    $(PY) -m tiles.checks ring $$gds $$(basename $$gds .gds) || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 # the charge model against ngspice on the plan's array, ideal capacitors
 model-bench: $(VENV)/installed

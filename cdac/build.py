@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from tiles import mim_unit, mos, pair, strap, tgate, via_stack
+from tiles import guard_ring, mim_unit, mos, pair, strap, tgate, via_stack
 from tiles.array import Group, Node, cc_array
 
 from . import plan
@@ -26,6 +26,7 @@ def cells(unit):
     drawn += [mos(*values, name=name) for name, values in plan.MOS.items()]
     drawn += [tgate(*values, name=name) for name, values in plan.TGATES.items()]
     drawn += [pair(*values, name=name) for name, values in plan.PAIRS.items()]
+    drawn += [guard_ring(*values, name=name) for name, values in plan.RINGS.items()]
     return drawn
 
 

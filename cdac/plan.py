@@ -94,6 +94,15 @@ PAIRS = {
     "pair_inter_w2_l0p5_f2": (2.0, 0.5, 2, "interdigitated"),
 }
 
+# Guard rings at the narrowest tap, one contact row, and at two rows of contacts.
+# name: (kind, inner box (x0, y0, x1, y1), tap width), in um
+RINGS = {
+    "ring_ptap_4x3_w0p29": ("ptap", (0, 0, 4, 3), 0.29),
+    "ring_ptap_20x12_w0p65": ("ptap", (0, 0, 20, 12), 0.65),
+    "ring_nwell_4x3_w0p29": ("nwell", (0, 0, 4, 3), 0.29),
+    "ring_nwell_20x12_w0p65": ("nwell", (0, 0, 20, 12), 0.65),
+}
+
 
 def unit_size(unit):
     if unit not in UNITS:
@@ -103,7 +112,7 @@ def unit_size(unit):
 
 def cell_names(unit):
     unit_size(unit)
-    return [f"mim_unit_{unit}", f"cc_array_{unit}", *VIA_STACKS, *STRAPS, *MOS, *TGATES, *PAIRS]
+    return [f"mim_unit_{unit}", f"cc_array_{unit}", *VIA_STACKS, *STRAPS, *MOS, *TGATES, *PAIRS, *RINGS]
 
 
 @lru_cache(maxsize=1)

@@ -76,8 +76,13 @@ def pair(name):
                       + fingers("XD", "S B S B", "nfet", 2 * w / count, l, 2))
 
 
-def single_net(name):
-    return header(name) + f".subckt {name} A\n.ends {name}\n"
+def single_net(name, port="A"):
+    return header(name) + f".subckt {name} {port}\n.ends {name}\n"
+
+
+def ring(name):
+    kind = plan.RINGS[name][0]
+    return single_net(name, {"ptap": "VSS", "nwell": "VDD"}[kind])
 
 
 def schematics():
@@ -88,6 +93,7 @@ def schematics():
     texts.update({name: mos(name) for name in plan.MOS})
     texts.update({name: tgate(name) for name in plan.TGATES})
     texts.update({name: pair(name) for name in plan.PAIRS})
+    texts.update({name: ring(name) for name in plan.RINGS})
     return texts
 
 

@@ -2,8 +2,8 @@ import gdstk
 import pytest
 
 from cdac.build import cells
-from tiles import via_stack
-from tiles.checks import CheckError, connected, main
+from tiles import guard_ring, via_stack
+from tiles.checks import CheckError, connected, main, ring
 
 
 def write(cell, folder):
@@ -55,16 +55,24 @@ def test_label_off_metal_fails(tmp_path):
     assert connected(path, "stack") == ["label A at (5.0, 5.0) lies on no met2 shape"]
 
 
-def test_missing_and_garbled_inputs_fail(tmp_path):
+@pytest.mark.parametrize("check, tile", [
+    (connected, lambda: via_stack("met2", "met3", 1.0, 1.0, name="stack")),
+    (ring, lambda: guard_ring("ptap", (0, 0, 4, 3), 0.29, name="stack")),
+])
+def test_missing_and_garbled_inputs_fail(tmp_path, check, tile):
     with pytest.raises(CheckError, match="no GDS file"):
-        connected(tmp_path / "absent.gds", "stack")
+        check(tmp_path / "absent.gds", "stack")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream")
     with pytest.raises(CheckError, match="cannot read"):
-        connected(garbled, "stack")
-    path = write(via_stack("met2", "met3", 1.0, 1.0, name="stack"), tmp_path)
+        check(garbled, "stack")
+    path = write(tile(), tmp_path)
     with pytest.raises(CheckError, match="no cell named other"):
-        connected(path, "other")
+        check(path, "other")
+
+
+def test_missing_labels_fail(tmp_path):
+    path = write(via_stack("met2", "met3", 1.0, 1.0, name="stack"), tmp_path)
     damage(path, lambda cell: cell.remove(*cell.labels))
     with pytest.raises(CheckError, match="no port label"):
         connected(path, "stack")

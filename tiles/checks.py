@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import gdstk
+import numpy
 
 from .kit import CUTS, LAYERS, METALS
 
@@ -31,28 +32,15 @@ def read_cell(path, name):
     raise CheckError(f"{path} holds no cell named {name}")
 
 
-class Nets:
-    """Union-find over the merged conductor polygons of one flattened cell."""
+class Sets:
+    """Disjoint sets of whole numbers, added in order from 0."""
 
-    def __init__(self, cell):
-        self.polygons = []  # (layer name, gdstk polygon)
+    def __init__(self):
         self.parent = []
-        names = {LAYERS[layer].drawing: layer for layer in [*CONDUCTORS, *(cut.layer for cut in CUTS)]}
-        shapes = {}
-        for polygon in cell.get_polygons():
-            layer = names.get((polygon.layer, polygon.datatype))
-            if layer:
-                shapes.setdefault(layer, []).append(polygon)
-        for layer in CONDUCTORS:
-            for merged in gdstk.boolean(shapes.get(layer, []), [], "or"):
-                self.polygons.append((layer, merged))
-                self.parent.append(len(self.parent))
-        self.cuts = {cut.layer: shapes.get(cut.layer, []) for cut in CUTS}
-        self.labels = [label for label in cell.get_labels() if self.label_layer(label)]
 
-    @staticmethod
-    def label_layer(label):
-        return LABELS.get((label.layer, label.texttype))
+    def add(self):
+        self.parent.append(len(self.parent))
+        return len(self.parent) - 1
 
     def find(self, index):
         while self.parent[index] != index:
@@ -62,6 +50,30 @@ class Nets:
 
     def join(self, first, second):
         self.parent[self.find(first)] = self.find(second)
+
+
+class Nets(Sets):
+    """The merged conductor polygons of one flattened cell, joined through their cuts."""
+
+    def __init__(self, cell):
+        super().__init__()
+        self.polygons = []  # (layer name, gdstk polygon)
+        names = {LAYERS[layer].drawing: layer for layer in [*CONDUCTORS, *(cut.layer for cut in CUTS)]}
+        shapes = {}
+        for polygon in cell.get_polygons():
+            layer = names.get((polygon.layer, polygon.datatype))
+            if layer:
+                shapes.setdefault(layer, []).append(polygon)
+        for layer in CONDUCTORS:
+            for merged in gdstk.boolean(shapes.get(layer, []), [], "or"):
+                self.polygons.append((layer, merged))
+                self.add()
+        self.cuts = {cut.layer: shapes.get(cut.layer, []) for cut in CUTS}
+        self.labels = [label for label in cell.get_labels() if self.label_layer(label)]
+
+    @staticmethod
+    def label_layer(label):
+        return LABELS.get((label.layer, label.texttype))
 
     def under(self, layer, point):
         return [index for index, (name, polygon) in enumerate(self.polygons)
@@ -122,20 +134,119 @@ def connected(path, name):
     return faults
 
 
+RING_LAYERS = ("tap", "li1", "met1")
+
+
+def rectangles(cell, layer):
+    """The layer's shapes in the flattened cell as (x0, y0, x1, y1) in nm."""
+    found = []
+    for polygon in cell.get_polygons(layer=LAYERS[layer].drawing[0], datatype=LAYERS[layer].drawing[1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if abs(polygon.area() - (x1 - x0) * (y1 - y0)) > 1e-9:
+            raise CheckError(f"{layer} holds a shape at ({x0:.3f}, {y0:.3f}) that is not a rectangle, "
+                             "and the ring check reads rectangles only")
+        found.append(tuple(round(value * 1000) for value in (x0, y0, x1, y1)))
+    if not found:
+        raise CheckError(f"{cell.name} holds no {layer} shape")
+    return found
+
+
+class Grid:
+    """The plane cut at every shape edge, with one free cell of margin all round."""
+
+    def __init__(self, shapes):
+        edges = [rect for rects in shapes for rect in rects]
+        xs = sorted({edge for rect in edges for edge in (rect[0], rect[2])})
+        ys = sorted({edge for rect in edges for edge in (rect[1], rect[3])})
+        self.xs = numpy.array([xs[0] - 1, *xs, xs[-1] + 1])
+        self.ys = numpy.array([ys[0] - 1, *ys, ys[-1] + 1])
+
+    def covered(self, rects):
+        cells = numpy.zeros((len(self.ys) - 1, len(self.xs) - 1), dtype=bool)
+        for x0, y0, x1, y1 in rects:
+            columns = numpy.searchsorted(self.xs, [x0, x1])
+            rows = numpy.searchsorted(self.ys, [y0, y1])
+            cells[rows[0]:rows[1], columns[0]:columns[1]] = True
+        return cells
+
+    def point(self, row, column):
+        return ((self.xs[column] + self.xs[column + 1]) / 2000, (self.ys[row] + self.ys[row + 1]) / 2000)
+
+
+def outside(covered):
+    """Free cells that reach the margin through free cells.
+
+    Runs of free cells in neighbouring rows join where they overlap or touch at a
+    corner, so two shapes that meet only at a corner leave the ring open.
+    """
+    sets, rows, previous = Sets(), [], []
+    for line in covered:
+        steps = numpy.diff(numpy.concatenate(([0], (~line).astype(numpy.int8), [0])))
+        runs, first = [], 0
+        for start, end in zip(numpy.flatnonzero(steps == 1), numpy.flatnonzero(steps == -1)):
+            index = sets.add()
+            runs.append((start, end, index))
+            while first < len(previous) and previous[first][1] < start:
+                first += 1
+            for other_start, _, other in previous[first:]:
+                if other_start > end:
+                    break
+                sets.join(other, index)
+        rows.append(runs)
+        previous = runs
+
+    margin = sets.find(rows[0][0][2])
+    reached = numpy.zeros(covered.shape, dtype=bool)
+    for row, runs in enumerate(rows):
+        for start, end, index in runs:
+            if sets.find(index) == margin:
+                reached[row, start:end] = True
+    return reached
+
+
+def ring(path, name):
+    """Faults of the guard ring, as lines; an empty list is a pass.
+
+    The tap must close around some free area, and li1 and met1 must each close
+    around all of it, so no path from outside reaches the ring's inside without
+    crossing each of the three layers.
+    """
+    cell = read_cell(path, name)
+    shapes = [rectangles(cell, layer) for layer in RING_LAYERS]
+    grid = Grid(shapes)
+    covered = [grid.covered(rects) for rects in shapes]
+    reached = [outside(cells) for cells in covered]
+
+    inside = ~covered[0] & ~reached[0]
+    if not inside.any():
+        return ["tap forms no closed loop"]
+    faults = []
+    for layer, cells in zip(RING_LAYERS[1:], reached[1:]):
+        leak = numpy.argwhere(inside & cells)
+        if len(leak):
+            x, y = grid.point(*leak[0])
+            faults.append(f"{layer} forms no closed loop around the tap ring: the outside reaches ({x:.3f}, {y:.3f})")
+    return faults
+
+
+CHECKS = {"connected": connected, "ring": ring}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="our own layout checks")
-    parser.add_argument("check", choices=["connected"])
+    parser.add_argument("check", choices=sorted(CHECKS))
     parser.add_argument("gds")
     parser.add_argument("cell")
     args = parser.parse_args(argv)
     try:
-        faults = connected(args.gds, args.cell)
+        faults = CHECKS[args.check](args.gds, args.cell)
     except CheckError as error:
-        print(f"connected FAIL {args.cell}: {error}")
+        print(f"{args.check} FAIL {args.cell}: {error}")
         return 1
     for fault in faults:
-        print(f"  {fault}")
-    print(f"connected {'FAIL' if faults else 'PASS'} {args.cell}: {len(faults)} faults")
+        print(f"{args.check} FAIL {args.cell}: {fault}")
+    if not faults:
+        print(f"{args.check} PASS {args.cell}: 0 faults")
     return 1 if faults else 0
 
 

@@ -22,6 +22,7 @@ that names the rule as the kit's DRC deck does (`capm.1: capm w = 0.995 um, unde
 | Transistor | `tiles.mos(kind, w, l, fingers)` | `nfet_w1_l0p15_f1`, `nfet_w4_l0p15_f4`, `pfet_w2_l0p5_f1`, `pfet_w8_l0p15_f4` |
 | Transmission gate | `tiles.tgate(wn, wp, l, fingers)` | `tgate_n1_p1_l0p15_f1`, `tgate_n4_p8_l0p15_f4` |
 | Matched pair | `tiles.pair(w, l, fingers, pattern)` | `pair_abba_w4_l0p5_f4`, `pair_inter_w2_l0p5_f2` |
+| Guard ring | `tiles.guard_ring(kind, inner_box, width)` | `ring_ptap_4x3_w0p29`, `ring_ptap_20x12_w0p65`, `ring_nwell_4x3_w0p29`, `ring_nwell_20x12_w0p65` |
 
 `tiles.mim_capacitance(w, l, cap)` gives one unit's capacitance and relative mismatch
 sigma from the kit's model at the nominal, high or low cap corner. The benches read
@@ -42,7 +43,10 @@ transmission gate and the matched pair are drawn from, and `doc/tgate_ron.rst` t
 transmission gate's on-resistance over the signal range and corners, from which the
 VREF switches are sized.
 
-The block, the guard ring and the other benches are not built yet. `signoff/pending` lists
+`doc/guard_rings.rst` describes the p-tap and n-well rings and our own check that a
+ring is closed in tap, li1 and met1 (`python -m tiles.checks ring GDS CELL`).
+
+The block and the other benches are not built yet. `signoff/pending` lists
 every row and part of the specification that is still open, and `doc/cdac8.rst` holds
 the rules that the block will be driven by.
 
@@ -53,18 +57,20 @@ and KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signof
 
 ```
 make          # Python packages into build/venv, every layout into build/UNIT/gds
-make test     # the tests, the model bench, then our connectivity check on every via stack and strap
+make test     # the tests, the model bench, our connectivity check on every via stack, strap
+              # and guard ring, then the ring check on every guard ring
 ```
 
 `make netlist` rewrites the committed schematics under `netlist/` from the sizing
-plan, `make coupling` extracts the block's array at both sizes and prints its
-coupling report, `make ron` extracts both transmission gates and writes their
-on-resistance table (`doc/tgate_ron.rst`), and `make sample-switch` runs the
-schematic-level sampling study of `doc/design_review.rst`. The tests call `signoff
-extract` on the array and on the smaller transmission gate. `make` installs gdstk,
-numpy, sympy and pytest from PyPI. jinja2 (extra `datasheet`) is
-declared in `pyproject.toml` and joins the install when the datasheet writer that
-imports it is built.
+plan, and `make rings` runs the ring check alone on the rings already built. `make
+coupling` extracts the block's array at both sizes and prints its coupling report,
+`make ron` extracts both transmission gates and writes their on-resistance table
+(`doc/tgate_ron.rst`), and `make sample-switch` runs the schematic-level sampling
+study of `doc/design_review.rst`. The tests call `signoff extract` on the array and
+on the smaller transmission gate, and `signoff run --only drc` on transistor tiles
+placed inside guard rings. `make` installs gdstk, numpy, sympy and pytest from PyPI.
+jinja2 (extra `datasheet`) is declared in `pyproject.toml` and joins the install
+when the datasheet writer that imports it is built.
 
 ## Sign-off
 
@@ -93,5 +99,5 @@ and prints `signoff/pending`.
 | `benches/` | ngspice decks and the model bench |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the block's rules, the charge model, the capacitor array and the design review table |
+| `doc/` | the block's rules, the charge model, the capacitor array, the transistor tiles, the guard rings and the design review table |
 | `build/` | everything built, never committed |
