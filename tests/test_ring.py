@@ -10,7 +10,6 @@ from tiles import RuleError, guard_ring, mos, pair, tgate
 from tiles.cell import Cell
 from tiles.checks import CheckError, main, ring
 from tiles.kit import LAYERS
-from tiles.ring import CLEAR, GAP
 
 from conftest import ROOT
 
@@ -63,20 +62,27 @@ def test_garbled_parameters_fail(arguments):
         guard_ring(*arguments)
 
 
+def grown(box, margin):
+    return box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin
+
+
 @pytest.mark.parametrize("name", sorted(plan.RINGS))
 def test_inner_box_stays_clear(name):
+    """The implant keeps 0.38 um from the box and the tap 0.505 um; only the n-well ring's well enters it."""
     kind, box, width = plan.RINGS[name]
     cell = guard_ring(kind, box, width, name=name)
     inner = tuple(round(edge * 1000) for edge in box)
     for layer, *rect in cell.shapes:
         if layer == "nwell":
-            assert kind == "nwell" and rect[0] < inner[0] and rect[2] > inner[2]
+            tap = [shape[1:] for shape in cell.shapes if shape[0] == "tap"]
+            outside = (min(r[0] for r in tap), min(r[1] for r in tap), max(r[2] for r in tap), max(r[3] for r in tap))
+            assert kind == "nwell" and tuple(rect) == grown(outside, 180)
             continue
-        grown = (inner[0] - GAP, inner[1] - GAP, inner[2] + GAP, inner[3] + GAP)
-        assert not overlaps(rect, grown), f"{layer} {rect} comes within {GAP} nm of the box"
+        assert not overlaps(rect, grown(inner, 380)), f"{layer} {rect} comes within 0.38 um of the box"
         if layer == "tap":
-            clear = (inner[0] - CLEAR, inner[1] - CLEAR, inner[2] + CLEAR, inner[3] + CLEAR)
-            assert not overlaps(rect, clear)
+            assert not overlaps(rect, grown(inner, 505))
+    implant = {"ptap": "psdm", "nwell": "nsdm"}[kind]
+    assert min(shape[1] for shape in cell.shapes if shape[0] == implant) == inner[0] - 380 - 125 - round(width * 1000) - 125
     assert ("nwell" in cell.layers()) == (kind == "nwell")
 
 
@@ -95,7 +101,7 @@ def test_a_met1_pin_on_every_side(name):
 def test_contact_rows_follow_the_width(width, licons, mcons):
     cell = guard_ring("ptap", (0, 0, 10, 10), width)
     for layer, count in (("licon1", licons), ("mcon", mcons)):
-        rows = {shape[2] for shape in cell.shapes if shape[0] == layer and shape[2] < -CLEAR}
+        rows = {shape[2] for shape in cell.shapes if shape[0] == layer and shape[2] < -505}
         assert len(rows) == count, layer
 
 
