@@ -5,17 +5,7 @@ from cdac.build import cells
 from tiles import guard_ring, via_stack
 from tiles.checks import CheckError, connected, main, ring
 
-
-def write(cell, folder):
-    path = folder / f"{cell.name}.gds"
-    cell.write_gds(path)
-    return path
-
-
-def damage(path, edit):
-    library = gdstk.read_gds(str(path))
-    edit(library.cells[0])
-    library.write_gds(str(path))
+from conftest import damage, write
 
 
 @pytest.mark.parametrize("unit", ["u6", "u8"])

@@ -7,19 +7,15 @@ import pytest
 
 from cdac import plan
 from tiles import RuleError, guard_ring, mos, pair, tgate
+from tiles.array import overlap
 from tiles.cell import Cell
 from tiles.checks import CheckError, main, ring
 from tiles.kit import LAYERS
+from tiles.ring import grow
 
-from conftest import ROOT
+from conftest import ROOT, damage, write
 
 SMALL = ((0, 0, 4, 3), 0.29)
-
-
-def write(cell, folder):
-    path = folder / f"{cell.name}.gds"
-    cell.write_gds(path)
-    return path
 
 
 def shorten(cell, layer, side, step):
@@ -28,10 +24,6 @@ def shorten(cell, layer, side, step):
     name, x0, y0, x1, y1 = cell.shapes[index]
     cell.shapes[index] = (name, x0, y0, x1, y1 - step)
     return cell
-
-
-def overlaps(first, second):
-    return first[0] < second[2] and second[0] < first[2] and first[1] < second[3] and second[1] < first[3]
 
 
 # tile
@@ -62,10 +54,6 @@ def test_garbled_parameters_fail(arguments):
         guard_ring(*arguments)
 
 
-def grown(box, margin):
-    return box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin
-
-
 @pytest.mark.parametrize("name", sorted(plan.RINGS))
 def test_inner_box_stays_clear(name):
     """The implant keeps 0.38 um from the box and the tap 0.505 um; only the n-well ring's well enters it."""
@@ -76,11 +64,11 @@ def test_inner_box_stays_clear(name):
         if layer == "nwell":
             tap = [shape[1:] for shape in cell.shapes if shape[0] == "tap"]
             outside = (min(r[0] for r in tap), min(r[1] for r in tap), max(r[2] for r in tap), max(r[3] for r in tap))
-            assert kind == "nwell" and tuple(rect) == grown(outside, 180)
+            assert kind == "nwell" and tuple(rect) == grow(outside, 180)
             continue
-        assert not overlaps(rect, grown(inner, 380)), f"{layer} {rect} comes within 0.38 um of the box"
+        assert not overlap(rect, grow(inner, 380)), f"{layer} {rect} comes within 0.38 um of the box"
         if layer == "tap":
-            assert not overlaps(rect, grown(inner, 505))
+            assert not overlap(rect, grow(inner, 505))
     implant = {"ptap": "psdm", "nwell": "nsdm"}[kind]
     assert min(shape[1] for shape in cell.shapes if shape[0] == implant) == inner[0] - 380 - 125 - round(width * 1000) - 125
     assert ("nwell" in cell.layers()) == (kind == "nwell")
@@ -198,10 +186,8 @@ def test_a_missing_layer_fails(tmp_path):
 
 def test_a_shape_that_is_not_a_rectangle_fails(tmp_path):
     path = write(guard_ring("ptap", *SMALL, name="ring"), tmp_path)
-    library = gdstk.read_gds(str(path))
     number, datatype = LAYERS["li1"].drawing
-    library.cells[0].add(gdstk.Polygon([(0, 0), (1, 0), (0, 1)], layer=number, datatype=datatype))
-    library.write_gds(str(path))
+    damage(path, lambda cell: cell.add(gdstk.Polygon([(0, 0), (1, 0), (0, 1)], layer=number, datatype=datatype)))
     with pytest.raises(CheckError, match="not a rectangle"):
         ring(path, "ring")
 
