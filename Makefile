@@ -3,7 +3,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 UNITS := u6 u8
 
-.PHONY: all layouts netlist test rings model-bench coupling signoff sample-switch ron clean
+.PHONY: all layouts netlist test rings model-bench coupling signoff sample-switch ron clean \
+        settle sampling handoff bits block-figures
 
 all: layouts
 
@@ -30,6 +31,7 @@ test: all
 	  done; \
 	done
 	$(MAKE) --no-print-directory rings
+	$(MAKE) --no-print-directory block-figures
 
 # every guard ring closed in tap, li1 and met1; reads the layouts as built
 rings:
@@ -41,9 +43,49 @@ rings:
 	done; \
 	exit $$status
 
-# the charge model against ngspice on the plan's array, ideal capacitors
+# the charge model against ngspice on the block schematic's array, ideal capacitors
 model-bench: $(VENV)/installed
-	env -u SIGNOFF_NETLIST $(PY) benches/model.py --dir build/bench/model
+	env -u SIGNOFF_NETLIST $(PY) benches/model.py --dir build/bench/model --netlist netlist/cdac8_u6.spice --cell cdac8
+
+# cdac8 on its schematic at ss -40 C, both sizes; signoff sim fails on a missed row
+settle sampling: $(VENV)/installed
+	status=0; \
+	for unit in $(UNITS); do \
+	  signoff sim signoff/cdac.toml $@ --schematic --corner ss_m40 -D unit=$$unit || status=1; \
+	done; \
+	exit $$status
+
+# TOP and MID through the hand-off to the MSB trial (review case S1)
+handoff: $(VENV)/installed
+	status=0; \
+	for unit in $(UNITS); do \
+	  signoff sim signoff/cdac.toml handoff --schematic --corner ff_85,ss_m40 -D unit=$$unit || status=1; \
+	done; \
+	exit $$status
+
+# each bit's switch settling and VIN sampling, for the switch widths
+bits: $(VENV)/installed
+	status=0; \
+	for unit in $(UNITS); do \
+	  signoff sim signoff/cdac.toml bits --schematic --corner ss_m40 -D unit=$$unit || status=1; \
+	done; \
+	exit $$status
+
+# The settle and sampling figures of both sizes, for make test. A figure that is
+# not printed fails here, and a missed row does not, because signoff run judges
+# the rows.
+FIGURES := settle:msb_settle_ns sampling:sampling_error_lsb
+block-figures: $(VENV)/installed
+	mkdir -p build/bench
+	for pair in $(FIGURES); do \
+	  bench=$${pair%%:*}; figure=$${pair#*:}; \
+	  for unit in $(UNITS); do \
+	    log=build/bench/$${bench}_$$unit.log; \
+	    signoff sim signoff/cdac.toml $$bench --schematic --corner ss_m40 -D unit=$$unit > $$log 2>&1; \
+	    cat $$log; \
+	    grep -Eq "$$figure=[-+.0-9eE]+" $$log || { echo "$$bench printed no $$figure for $$unit"; exit 1; }; \
+	  done; \
+	done
 
 # the block array's extracted coupling and bit weight errors, both sizes
 coupling: all

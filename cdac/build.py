@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from tiles import guard_ring, mim_unit, mos, pair, strap, tgate, via_stack
+from tiles import guard_ring, mim_unit, mos, pair, reset, strap, switch_slice, tgate, via_stack
 from tiles.array import Group, Node, cc_array
 
 from . import plan
@@ -18,6 +18,12 @@ def array(unit):
                     shield_tracks=plan.SHIELD_TRACKS)
 
 
+def bank_slice(bit, unit):
+    fingers = plan.SWITCH_FINGERS[unit]
+    return switch_slice(plan.bit_units(bit), bit in plan.SAMPLED_BITS, fingers, plan.SWITCH_L, plan.INVERTER,
+                        name=plan.slice_name(bit, unit))
+
+
 def cells(unit):
     side = plan.unit_size(unit)
     drawn = [mim_unit(side, side, pad=plan.PAD, name=f"mim_unit_{unit}"), array(unit)]
@@ -27,6 +33,8 @@ def cells(unit):
     drawn += [tgate(*values, name=name) for name, values in plan.TGATES.items()]
     drawn += [pair(*values, name=name) for name, values in plan.PAIRS.items()]
     drawn += [guard_ring(*values, name=name) for name, values in plan.RINGS.items()]
+    drawn += [bank_slice(bit, unit) for bit in plan.SLICE_CELLS]
+    drawn.append(reset(*plan.RESET[unit], plan.SWITCH_L, name=plan.reset_name(unit)))
     return drawn
 
 

@@ -104,6 +104,39 @@ RINGS = {
 }
 
 
+# Switch bank: one slice per bit. Every switch has one finger per unit of its bit,
+# so each bit's switches see the same R C. Finger widths in um by unit variant; the
+# VREF pfet keeps its well on VDD (doc/tgate_ron.rst).
+SWITCH_FINGERS = {
+    "u6": {"vref_n": 0.625, "vref_p": 1.25, "vss_n": 0.42, "vin_n": 1.0, "vin_p": 1.0},
+    "u8": {"vref_n": 1.0, "vref_p": 2.0, "vss_n": 0.42, "vin_n": 2.0, "vin_p": 2.0},
+}
+SWITCH_L = 0.15
+# nfet and pfet of the inverter that drives each pfet gate, one finger each
+INVERTER = (0.5, 1.0)
+# bits whose bottom plates sample VIN
+SAMPLED_BITS = (4, 5, 6, 7)
+# the slices signed off as cells of their own
+SLICE_CELLS = (7, 0)
+
+# Reset: nfet widths on TOP and on MID in um, one finger width for both. MID's two
+# fingers share one drain. TOP's nfets carry the plates' charging current while
+# SAMP is high, so they are sized with the sampling time.
+RESET = {"u6": (4.0, 1.0), "u8": (4.0, 1.0)}
+
+
+def bit_units(bit):
+    return (*LSB_UNITS, *MSB_UNITS)[bit]
+
+
+def slice_name(bit, unit):
+    return f"switch_slice_b{bit}_{unit}"
+
+
+def reset_name(unit):
+    return f"reset_{unit}"
+
+
 def unit_size(unit):
     if unit not in UNITS:
         raise ValueError(f"unknown unit {unit!r}: use one of {', '.join(UNITS)}")
@@ -112,7 +145,8 @@ def unit_size(unit):
 
 def cell_names(unit):
     unit_size(unit)
-    return [f"mim_unit_{unit}", f"cc_array_{unit}", *VIA_STACKS, *STRAPS, *MOS, *TGATES, *PAIRS, *RINGS]
+    return [f"mim_unit_{unit}", f"cc_array_{unit}", *VIA_STACKS, *STRAPS, *MOS, *TGATES, *PAIRS, *RINGS,
+            *(slice_name(bit, unit) for bit in SLICE_CELLS), reset_name(unit)]
 
 
 @lru_cache(maxsize=1)

@@ -85,6 +85,59 @@ def ring(name):
     return single_net(name, {"ptap": "VSS", "nwell": "VDD"}[kind])
 
 
+def slice_ports(bit):
+    return "PLATE DP DN SAMP VREF VIN VDD VSS" if bit in plan.SAMPLED_BITS else "PLATE DP DN VREF VDD VSS"
+
+
+def switch_slice(bit, unit):
+    """VREF gate, VSS nfet and, on a sampled bit, VIN gate, each with one finger per unit."""
+    widths = plan.SWITCH_FINGERS[unit]
+    units, l = plan.bit_units(bit), plan.SWITCH_L
+    wn, wp = plan.INVERTER
+    lines = (fingers("XVN", "PLATE DP VREF VSS", "nfet", units * widths["vref_n"], l, units)
+             + fingers("XVP", "PLATE DPB VREF VDD", "pfet", units * widths["vref_p"], l, units)
+             + fingers("XGN", "PLATE DN VSS VSS", "nfet", units * widths["vss_n"], l, units)
+             + fingers("XDN", "DPB DP VSS VSS", "nfet", wn, l, 1)
+             + fingers("XDP", "DPB DP VDD VDD", "pfet", wp, l, 1))
+    if bit in plan.SAMPLED_BITS:
+        lines += (fingers("XIN", "PLATE SAMP VIN VSS", "nfet", units * widths["vin_n"], l, units)
+                  + fingers("XIP", "PLATE SAMPB VIN VDD", "pfet", units * widths["vin_p"], l, units)
+                  + fingers("XSN", "SAMPB SAMP VSS VSS", "nfet", wn, l, 1)
+                  + fingers("XSP", "SAMPB SAMP VDD VDD", "pfet", wp, l, 1))
+    return subcircuit(plan.slice_name(bit, unit), slice_ports(bit), lines)
+
+
+def reset(unit):
+    """nfets from TOP and MID to VCM, gates on RST, in fingers of MID's half width."""
+    w_top, w_mid = plan.RESET[unit]
+    l = plan.SWITCH_L
+    return subcircuit(plan.reset_name(unit), "TOP MID VCM RST VSS",
+                      fingers("XT", "TOP RST VCM VSS", "nfet", w_top, l, round(2 * w_top / w_mid))
+                      + fingers("XM", "MID RST VCM VSS", "nfet", w_mid, l, 2))
+
+
+BLOCK_PORTS = ("VDD VSS VREF VIN VCM TOP RST SAMP " + " ".join(f"DP[{bit}]" for bit in range(7, -1, -1))
+               + " " + " ".join(f"DN[{bit}]" for bit in range(7, -1, -1)))
+
+
+def block(unit):
+    """cdac8 from the array, one slice per bit and the reset, with each subcircuit it uses."""
+    name = f"cdac8_{unit}"
+    bits = range(len(plan.LSB_UNITS) + len(plan.MSB_UNITS))
+    parts = [cc_array(unit), *(switch_slice(bit, unit) for bit in bits), reset(unit)]
+    body = "".join(text.split("\n", 1)[1] for text in parts)
+
+    array_ports = " ".join(f"B{bit}" for bit in bits)
+    lines = [f"XA {array_ports} {plan.SHIELD} TOP MID cc_array_{unit}"]
+    for bit in reversed(bits):
+        nets = f"B{bit} DP[{bit}] DN[{bit}]"
+        nets += " SAMP VREF VIN" if bit in plan.SAMPLED_BITS else " VREF"
+        lines.append(f"XS{bit} {nets} VDD VSS {plan.slice_name(bit, unit)}")
+    lines.append(f"XR TOP MID VCM RST VSS {plan.reset_name(unit)}")
+    top = f".subckt cdac8 {BLOCK_PORTS}\n" + "".join(line + "\n" for line in lines) + ".ends cdac8\n"
+    return header(name) + body + top
+
+
 def schematics():
     texts = {f"mim_unit_{unit}": mim_unit(unit) for unit in plan.UNITS}
     texts.update({f"cc_array_{unit}": cc_array(unit) for unit in plan.UNITS})
@@ -94,6 +147,10 @@ def schematics():
     texts.update({name: tgate(name) for name in plan.TGATES})
     texts.update({name: pair(name) for name in plan.PAIRS})
     texts.update({name: ring(name) for name in plan.RINGS})
+    for unit in plan.UNITS:
+        texts.update({plan.slice_name(bit, unit): switch_slice(bit, unit) for bit in plan.SLICE_CELLS})
+        texts[plan.reset_name(unit)] = reset(unit)
+        texts[f"cdac8_{unit}"] = block(unit)
     return texts
 
 

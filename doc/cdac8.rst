@@ -2,9 +2,10 @@ The CDAC block cdac8
 ====================
 
 ``cdac8`` is the 8-bit single-ended DAC of the SAR converter, split 4+4 with a
-one-unit split capacitor Cs. It is not drawn yet. This page holds the rules that its
-schematic, layout and benches are built to, so that the driving logic can be written
-against them now.
+one-unit split capacitor Cs. Its schematic is written for both unit sizes
+(``netlist/cdac8_u6.spice`` and ``netlist/cdac8_u8.spice``, by ``make netlist``), and
+its switch slices and reset are signed-off tiles. The block's layout is not drawn
+yet, so every figure on this page comes from the schematic.
 
 Ports
 -----
@@ -43,6 +44,398 @@ Ports
      - input
      - high: bottom plate of bit i on VSS
 
+Schematic
+---------
+
+The schematic writer (``cdac/schematics.py``) types the block from the sizing plan.
+It holds the capacitor array, one switch slice per bit and the reset, each as a
+subcircuit of its own in the same file, so lvs of the block can match them to the
+tiles.
+
+* The array is the 8 x 8 map of ``doc/cc_array.rst``. Every active unit sits on its
+  bit's bottom-plate net (B0 to B7) with its top plate on MID or TOP, and Cs is
+  ``cs_units()`` of the charge model, one unit with its capm on MID and its met3 on
+  TOP. Each of the 33 dummies is an instance of its own with both plates on VSS.
+* Each slice drives one bottom plate. It holds a VREF transmission gate (gates DP
+  and DPB), an nfet to VSS (gate DN) and, on bits 7 to 4, a VIN transmission gate
+  (gates SAMP and SAMPB), with an inverter for each pfet gate, so DPB and SAMPB
+  never leave the slice.
+* The reset ties TOP and MID to VCM while RST is high.
+
+No subcircuit of ours carries m=. A device of several fingers is one instance per
+finger, as the layout draws it.
+
+Switch bank
+-----------
+
+Every switch has one finger per unit of its bit, so each bit's plate sees the same
+R C, and the finger widths follow the unit size:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finger (um)
+     - VREF nfet
+     - VREF pfet
+     - VSS nfet
+     - VIN nfet
+     - VIN pfet
+     - Inverter nfet, pfet
+   * - u6
+     - 0.625
+     - 1.25
+     - 0.42
+     - 1.0
+     - 1.0
+     - 0.5, 1.0
+   * - u8
+     - 1.0
+     - 2.0
+     - 0.42
+     - 2.0
+     - 2.0
+     - 0.5, 1.0
+
+Bit 7 thus has a 10 um VREF pfet on u6 and 16 um on u8, the widths that
+``doc/tgate_ron.rst`` proposes. Every gate length is 0.15 um. The VREF pfets keep
+their n-well on VDD, because the settle bench meets its row with them there. A well
+on VREF would take 38% off their resistance and is the first fix if that changes.
+The VSS nfet is at the narrowest finger and still has 8 times less resistance per
+unit than the VREF pfet on u6, and 5 times less on u8.
+
+The reset is one row of 0.5 um nfet fingers: eight from TOP to VCM (4 um) and two
+from MID to VCM (1 um), on both sizes. MID's two fingers share one drain, so MID
+carries a single drain junction. TOP's nfets carry the plates' charging current
+while SAMP is high, in series with the VIN switches, and the sampling bench sized
+them. With 1 um on TOP the sampling error was 0.71 LSB on u6 and 1.45 LSB on u8, and
+with 4 um it is 0.13 and 0.09 LSB (below).
+
+Switch settling against a hand calculation
+------------------------------------------
+
+Each switch is compared with R C, where R is the switch's on-resistance at ss -40 C
+from ``make ron`` (``doc/tgate_ron.rst``) and C is what the switch drives. A VREF or
+VSS switch drives its own n units in series with the rest of its node, n (15.94 - n)/
+15.94 Cu, since either node carries 15 units and, through Cs, 15/16 of a unit from
+the other side. Cu is the high-cap unit, 87.0 fF on u6 and 151.6 fF on u8. Per um of
+width the resistances are 17.8 kOhm um for the pfet at 1.2 V, 0.73 kOhm um for the
+nfet at 0 V and 176 kOhm um for a VIN gate of equal widths at 1.0 V.
+
+A step of bit b moves TOP by 2^b LSB, so it settles to 0.5 LSB in tau ln(2^(b+1)). A
+rising step settles on the pfet, except on bit 0, where TOP enters the band while the
+VREF nfet is still on, so its hand figure uses the nfet. The simulated times are
+``make bits`` on 2026-12-24 (``benches/bits.sp``, ss -40 C, from the 50% point of DP or
+DN), in ns.
+
+.. list-table:: u6
+   :header-rows: 1
+
+   * - Bit
+     - Units
+     - R up, down (kOhm)
+     - C (fF)
+     - tau up, down
+     - Up, hand
+     - Up, simulated
+     - Down, hand
+     - Down, simulated
+   * - 7
+     - 8
+     - 1.78, 0.217
+     - 347
+     - 0.62, 0.075
+     - 3.43
+     - 4.61
+     - 0.42
+     - 0.56
+   * - 6
+     - 4
+     - 3.57, 0.435
+     - 261
+     - 0.93, 0.113
+     - 4.51
+     - 5.66
+     - 0.55
+     - 0.69
+   * - 5
+     - 2
+     - 7.14, 0.869
+     - 152
+     - 1.09, 0.132
+     - 4.51
+     - 5.64
+     - 0.55
+     - 0.71
+   * - 4
+     - 1
+     - 14.3, 1.74
+     - 82
+     - 1.16, 0.142
+     - 4.03
+     - 5.11
+     - 0.49
+     - 0.67
+   * - 3
+     - 8
+     - 1.78, 0.217
+     - 347
+     - 0.62, 0.075
+     - 1.71
+     - 2.30
+     - 0.21
+     - 0.31
+   * - 2
+     - 4
+     - 3.57, 0.435
+     - 261
+     - 0.93, 0.113
+     - 1.93
+     - 2.37
+     - 0.24
+     - 0.09
+   * - 1
+     - 2
+     - 7.14, 0.869
+     - 152
+     - 1.09, 0.132
+     - 1.50
+     - 1.29
+     - 0.18
+     - 0.06
+   * - 0
+     - 1
+     - 1.17 (nfet), 1.74
+     - 82
+     - 0.095, 0.142
+     - 0.07
+     - 0.07
+     - 0.10
+     - 0.02
+
+.. list-table:: u8
+   :header-rows: 1
+
+   * - Bit
+     - Units
+     - R up, down (kOhm)
+     - C (fF)
+     - tau up, down
+     - Up, hand
+     - Up, simulated
+     - Down, hand
+     - Down, simulated
+   * - 7
+     - 8
+     - 1.11, 0.217
+     - 604
+     - 0.67, 0.131
+     - 3.73
+     - 5.46
+     - 0.73
+     - 0.94
+   * - 6
+     - 4
+     - 2.23, 0.435
+     - 454
+     - 1.01, 0.197
+     - 4.91
+     - 6.46
+     - 0.96
+     - 1.16
+   * - 5
+     - 2
+     - 4.46, 0.869
+     - 265
+     - 1.18, 0.230
+     - 4.92
+     - 6.34
+     - 0.96
+     - 1.20
+   * - 4
+     - 1
+     - 8.92, 1.74
+     - 142
+     - 1.27, 0.247
+     - 4.39
+     - 5.71
+     - 0.86
+     - 1.14
+   * - 3
+     - 8
+     - 1.11, 0.217
+     - 604
+     - 0.67, 0.131
+     - 1.87
+     - 2.57
+     - 0.36
+     - 0.51
+   * - 2
+     - 4
+     - 2.23, 0.435
+     - 454
+     - 1.01, 0.197
+     - 2.11
+     - 2.55
+     - 0.41
+     - 0.12
+   * - 1
+     - 2
+     - 4.46, 0.869
+     - 265
+     - 1.18, 0.230
+     - 1.64
+     - 1.18
+     - 0.32
+     - 0.09
+   * - 0
+     - 1
+     - 0.73 (nfet), 1.74
+     - 142
+     - 0.104, 0.247
+     - 0.07
+     - 0.12
+     - 0.17
+     - 0.06
+
+Every rising step of bits 1 to 7 agrees within a factor of 1.5 (0.72 to 1.46), as do
+the falling steps of bits 3 to 7 (1.21 to 1.50). The simulation runs up to 46%
+longer, because the pfet turns on one inverter delay after DP and starts in
+saturation, where it carries less than 1.2 V over R. These fall outside:
+
+* Falling steps of bits 0 to 2 settle 3 to 5 times faster than R C says. The fast
+  DN edge and the strong nfet throw TOP about 2 LSB past its final value within
+  0.05 ns, and it comes back into the band after 0.06 to 0.12 ns, where an RC
+  would still be on its way down. These times are no longer than the 0.1 ns input
+  edge and the 0.1 ns step of the run, so they only bound the settling.
+* The rising step of bit 0 on u8, 0.12 ns against 0.07 ns, is likewise about one
+  input edge.
+
+The VIN switches settle onto VIN during sampling, where TOP is held at VCM by the
+reset, so each plate charges its own n units through R = 176/(n w) kOhm and tau is
+the same for every bit: 15.3 ns on u6 and 13.3 ns on u8. The nfet brings a plate to
+about 0.93 V at once, and the last 120 mV to 1.05 V take ln(120/2.35) = 3.9 tau, 60 ns
+on u6 and 52 ns on u8. ``make bits`` gives 52.9 and 60.1 ns for all four plates at
+1.05 V (0.88 and 1.15 times the hand figure), inside the 100 ns SAMP time.
+
+Figures on the schematic
+------------------------
+
+``make settle`` and ``make sampling`` on 2026-12-24 (``signoff sim`` on the
+schematic at ss -40 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - u6
+     - u8
+     - Limit
+   * - msb_settle_ns, code 0 to 128
+     - 4.61
+     - 5.46
+     - 20
+   * - carry_settle_ns, the larger of 127 to 128 and 15 to 16
+     - 5.12
+     - 6.10
+     -
+   * - sampling_error_lsb, VIN 0.9 to 1.1 V after 0 V, SAMP 100 ns
+     - 0.134
+     - 0.095
+     - 0.5
+
+The settle bench steps each code after its own reset with VCM and VIN at 0, and
+measures from the 50% point of the rising DP edge to the last time TOP is more than
+0.5 LSB (VREF/255) from its value 200 ns later. The sampling bench compares TOP
+after the hand-off to the MSB trial with the same sequence after 1 us of sampling,
+so the injection of the opening switches cancels. Its worst input is 1.0 V, where
+both devices of the VIN gate are weakest.
+
+The hand-off to the MSB trial
+-----------------------------
+
+``make handoff`` runs the hand-off at VIN = 1.2 V and 66 mV, with VCM = 0.6 V, at
+ff 85 C and ss -40 C (design-review case S1). On 2026-12-24, u6 schematic, in V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN
+     - TOP min
+     - TOP max
+     - MID min
+     - MID max
+     - TOP at the end
+     - Ideal
+   * - ff 85 C, 1.2 V
+     - -0.063
+     - 0.645
+     - 0.473
+     - 0.607
+     - 0.0711
+     - 0.0729
+   * - ff 85 C, 66 mV
+     - 0.527
+     - 1.137
+     - 0.588
+     - 0.665
+     - 1.1367
+     - 1.1402
+   * - ss -40 C, 1.2 V
+     - -0.157
+     - 0.604
+     - 0.469
+     - 0.604
+     - 0.0719
+     - 0.0729
+   * - ss -40 C, 66 mV
+     - 0.547
+     - 1.138
+     - 0.588
+     - 0.670
+     - 1.1378
+     - 1.1402
+
+TOP ends within 3.5 mV (0.75 LSB) of the ideal VCM + (128/255) VREF - (240/255) VIN
+at every point. The difference includes the charge that RST and SAMP inject as they
+open (8 mV on TOP when SAMP falls at ss -40 C), so no part of the sample is lost.
+
+At VIN = 1.2 V, TOP dips below 0 V for about 2 ns, and MID below its settled range of
+VCM - 0.04 to VCM + 1.16 V. When DN[6:4] close, plates 6 to 4 fall through their VSS
+nfets within 0.1 ns, while bit 7's plate, held by a pfet with 8 times the
+resistance per unit, is dragged down with TOP to 0.54 V and recovers with its own
+tau. We take the dip to be harmless. With the reset's gate at 0 V, 0.157 V is far
+below the TOP nfet's threshold and below a junction's forward voltage, and the end
+values above show no loss. It still breaks the plan's statement that TOP stays between 0
+and 1.2 V, so ``tests/test_handoff.py`` keeps both cases as listed misses. Three
+changes were tried on copies of the u6 schematic at ss -40 C, VIN = 1.2 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - TOP min (V)
+     - MID min (V)
+   * - DN[6:4] on DP[7]'s edge, as driven now
+     - -0.157
+     - 0.469
+   * - DN[6:4] 2 ns after DP[7], as first driven
+     - -0.157
+     - 0.480
+   * - VREF pfets with their well on VREF, DN[6:4] 2 ns later
+     - -0.141
+     - 0.488
+   * - VSS nfets at L = 0.5, 1 and 2 um, DN[6:4] on DP[7]'s edge
+     - -0.101, -0.056, +0.008
+     - 0.448, 0.431, 0.486
+
+Only the 2 um VSS nfets lift TOP above 0 V. They would make bit 7's VSS switch about
+18 um wide, wider than the slice and most of the 8 um column pitch of the array
+above it, and MID still dips to 0.49 V. We keep the short nfets.
+
+Driving DN[6:4] on DP[7]'s edge matters for the other end of the range. When DN[6:4]
+followed 2 ns later, plates 6 to 4 floated while bit 7 lifted TOP, so TOP reached
+1.60 V at VIN = 66 mV. On one edge TOP stays at 1.14 V.
+
 Conversion
 ----------
 
@@ -57,13 +450,16 @@ Driving rules
 * SAMP, DP[i] and DN[i] are never high together, and each change leaves a
   break-before-make gap.
 * DN[3:0] stay high while SAMP is high.
-* After SAMP falls, DP[7] rises first and DN[6:4] follow. Code 0 is never applied
-  between sampling and the MSB trial, because at VIN = 1.2 V it would take TOP to
-  -0.53 V, where the reset nfet conducts and the sample is lost.
-* SAMP stays high for at least the minimum sampling time of the datasheet. The
-  worst input is near 1.05 V at ss -40 C, where both devices of the VIN switch are
-  nearly off. An 8 um switch on bit 7 needs 55 ns there to come within 0.5 LSB
-  (``make sample-switch``), so the VIN switch width and this time are set together.
+* After SAMP falls, DP[7] rises, and DN[6:4] rise on the same edge, never before it.
+  Code 0 is never applied between sampling and the MSB trial, because at
+  VIN = 1.2 V it would take TOP to -0.53 V, where the reset nfet conducts and the
+  sample is lost. A later DN[6:4] lets TOP overshoot to 1.6 V (above).
+* SAMP stays high for at least 100 ns, the minimum sampling time of the datasheet.
+  The worst inputs lie between 1.0 and 1.05 V at ss -40 C, where both devices of
+  the VIN switch are nearly off.
+* The break-before-make gap must be longer than the slice's inverter delay, so that
+  a VREF pfet is off before the VSS nfet of the same bit closes. The benches use
+  2 ns.
 
 Correction
 ----------

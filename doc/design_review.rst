@@ -112,7 +112,8 @@ Plan review
        on-resistance over 0 to 1.2 V at ss -40 C.
      - ``make ron`` measures both transmission-gate cells on their extracted netlists
        (``doc/tgate_ron.rst``): the 1 um gate reads 57.6 kOhm at 0.9 V and 176 kOhm
-       at 1.0 V at ss -40 C. The settle bench is not built yet.
+       at 1.0 V at ss -40 C. On the block's schematic the settle bench gives
+       msb_settle_ns = 4.61 (u6) and 5.46 (u8) at ss -40 C (``doc/cdac8.rst``).
    * - R11
      - V_0 is 0, so the relative model error at code 0 is 0/0.
      - low
@@ -124,7 +125,8 @@ Plan review
        run.
      - low
      - The settle bench uses VREF/255.
-     - not built yet (the settle bench and its measurement test)
+     - ``benches/settle.py`` and ``cdac/settle.py``, with the measurement's tests in
+       ``tests/test_settle.py``
 
 Second reading
 --------------
@@ -148,7 +150,10 @@ Second reading
        DN[6:4], and code 0 is never applied between sampling and the MSB trial
        (``doc/cdac8.rst``). The convert bench drives this order and prints TOP's
        minimum and the final code.
-     - not built yet (the convert bench and its own rows)
+     - ``make handoff`` and ``tests/test_handoff.py`` on the schematic: TOP ends
+       within 0.75 LSB of its ideal value at both corners, and dips to -0.157 V for
+       about 2 ns at ss -40 C, a listed miss. The full convert bench is not built
+       yet.
    * - S2
      - Sampling 1.05 V after 0 V through an 8 um pair onto bit 7 at ss -40 C takes
        55 ns to come within 0.5 LSB, and after 30 ns the plate is still 17 mV short.
@@ -157,8 +162,9 @@ Second reading
      - The VIN switch is sized together with a stated minimum SAMP time, and the
        convert bench samples 0.9 to 1.1 V after 0 V at ss -40 C, with a row of our
        own that holds the sampling error below 0.5 LSB.
-     - ``make sample-switch`` shows the case on the schematic. The convert runs and
-       the row are not built yet.
+     - The sampling bench (``benches/sampling.sp``) and our row ``sampling_error``:
+       0.134 LSB on u6 and 0.095 LSB on u8 on the schematic at ss -40 C, with
+       ``tests/test_sampling.py``. The extracted block is not built yet.
    * - S3
      - With TOP's parasitic beta Cu, V_01 = Vref/((16 + alpha)(16 + beta) - 1), so
        the method of section 4.4 returns about alpha + beta. At alpha 0.1 and
@@ -175,7 +181,8 @@ Notes on the second reading
 ---------------------------
 
 S1 follows from the plan's own charge relation, TOP = VCM + V_dac - (240/255) VIN,
-with V_dac = 0. The block does not exist yet, so no simulation was run.
+with V_dac = 0. It was first worked by hand. The hand-off bench now runs the block's
+schematic in the driven order (``doc/cdac8.rst``).
 
 S2 was simulated with ``make sample-switch`` (``benches/sample_switch.sp``): one
 nfet_01v8 and one pfet_01v8, each 8 um by 0.15 um, charging 8 x 87 fF from 0 V at
@@ -204,6 +211,11 @@ the design review's 169 kOhm for a 1 um pair at 1.0 V gives 21 kOhm for 8 um, so
 tau = 21 kOhm x 696 fF = 14.7 ns. The nfet brings the plate to about 0.93 V at once,
 and the remaining 70 mV falls to 2.35 mV in ln(70/2.35) = 3.4 tau, or 50 ns, against
 the 43 ns simulated at 1.0 V.
+
+The study above holds TOP at an ideal ground. In the block TOP is held by the reset
+nfets, which sit in series with the VIN switches while SAMP is high. With 1 um of
+reset nfet on TOP the block's sampling error was 0.71 LSB on u6 and 1.45 LSB on u8,
+so the reset on TOP is now 4 um (``doc/cdac8.rst``).
 
 S3 follows from the two node equations of the split array with Cp = alpha Cu on MID
 and beta Cu on TOP. For a code with m on the MSB side and n on the LSB side,

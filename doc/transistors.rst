@@ -119,6 +119,66 @@ their own fingers and the drain buses only over their own drains, the ABBA pair
 carried 1.62 fF on DA against 1.16 fF on DB, because DA's units sit at the ends of
 the row and its bus crossed every source strip.
 
+The inverter and the reset
+--------------------------
+
+``inverter(wn, wp, l)`` is one nfet finger and one pfet finger side by side, as in the
+transmission gate, with one poly bar over both gates. The input pad (A) is on the
+left, the output (Y) is the met1 bus over both drains, and each source is tied to
+its own body tap, so the ports are A Y VDD VSS. The switch slices use it to drive
+their pfet gates.
+
+``reset(w_top, w_mid, l)`` is the block's reset switch: one nfet row of fingers of
+w_mid/2 carrying VCM, TOP, VCM, ..., TOP, VCM, MID, VCM, with every gate on RST.
+Every drain is one diffusion between two gates. MID has a single drain, the least
+junction capacitance that a transistor on it can bring, because MID's capacitance
+adds to alpha, and TOP has as many drains as its width needs. VCM is the source bus
+below the row, TOP and MID leave on met1 buses above the gate bar, and the body tap
+is VSS.
+
+The switch slice
+----------------
+
+``switch_slice(units, sample, fingers)`` in ``tiles/switch.py`` is the switch bank of
+one bit. Its parts stand one above the other, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Tile
+     - Nets
+   * - SAMP inverter (sampled bits only)
+     - ``inverter``
+     - SAMP to SAMPB
+   * - DP inverter
+     - ``inverter``
+     - DP to DPB
+   * - VSS switch
+     - ``mos``, one finger per unit
+     - PLATE to VSS, gate DN
+   * - VIN switch (sampled bits only)
+     - ``tgate``, one finger per unit
+     - VIN to PLATE, gates SAMP and SAMPB
+   * - VREF switch
+     - ``tgate``, one finger per unit
+     - VREF to PLATE, gates DP and DPB
+
+``fingers`` gives each switch's finger width, so every switch scales with the units of
+its bit and each bit's plate sees the same R C. The parts are placed unchanged, each
+clear of the bounding box of the one below and with its n-well 1.27 um (nwell.2a)
+from the wells below it.
+
+The nfets' gate pads all sit on the left edge of the parts. DP, DN and SAMP rise from
+the bottom edge in met2 columns just left of them, and each pad reaches its column
+on a met1 stub with one via. The inverted drives run in met2 columns right of every
+part, from the inverter's output bus to the pfet's gate pad on the right. VSS and
+VDD are met1 straps at the left and right edges, joined to every body tap at the
+tap's height, and the VSS switch's source is tied to its tap. PLATE is one met2
+trunk over a drain strip of each switch, with a via on each drain bus, and it leaves
+the top edge. VREF and VIN stay on their gates' source buses for the block to
+reach.
+
 Signed-off cells
 ----------------
 
@@ -174,6 +234,36 @@ figures of ``signoff run signoff/cdac.toml --only drc,lvs,pex`` on 2026-12-24.
      - 6.85 x 3.34 um
      - 22.9 um2
      - 5.63 fF
+   * - ``switch_slice_b7_u6``
+     - 8 units, sampled, u6 fingers
+     - 11.67 x 14.97 um
+     - 174.7 um2
+     - 36.8 fF
+   * - ``switch_slice_b0_u6``
+     - 1 unit, u6 fingers
+     - 4.73 x 8.17 um
+     - 38.6 um2
+     - 8.25 fF
+   * - ``switch_slice_b7_u8``
+     - 8 units, sampled, u8 fingers
+     - 11.67 x 16.72 um
+     - 195.1 um2
+     - 44.7 fF
+   * - ``switch_slice_b0_u8``
+     - 1 unit, u8 fingers
+     - 4.73 x 8.92 um
+     - 42.2 um2
+     - 9.15 fF
+   * - ``reset_u6``, ``reset_u8``
+     - 4 um on TOP and 1 um on MID, 0.15 um, fingers of 0.5 um
+     - 5.26 x 2.24 um
+     - 11.7 um2
+     - 3.81 fF
+
+The slices and the reset are drawn per unit variant, since their widths follow the
+unit (``doc/cdac8.rst``), and each appears in its own variant's run only. The reset is
+the same at both sizes today. The six inner slices (bits 1 to 6), which only the
+block uses, are run through drc and lvs by ``tests/test_switch.py``.
 
 The 1 um transmission gate is the pair whose on-resistance the design review quotes
 (R10), and the 4/8 um gate is a first VREF switch. Its on-resistance over the signal

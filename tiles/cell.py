@@ -50,6 +50,21 @@ class Cell:
             raise ValueError(f"pin {net} is not a port of {self.name}")
         self.pins.append(Pin(net, layer, (x0, y0, x1, y1)))
 
+    def merge(self, other, dx, dy, nets, prefix):
+        """Copies other's shapes moved by (dx, dy), and its devices renamed.
+
+        nets maps other's ports to nets of this cell, and prefix goes before each
+        device name. Other's pins are not copied.
+        """
+        missing = [port for port in other.ports if port not in nets]
+        if missing:
+            raise ValueError(f"no net given for {', '.join(missing)} of {other.name}")
+        for layer, x0, y0, x1, y1 in other.shapes:
+            self.add(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        for device in other.devices:
+            self.devices.append(Device(prefix + device.name, tuple(nets.get(net, net) for net in device.nets),
+                                       device.model, device.params))
+
     def bbox(self):
         xs0, ys0, xs1, ys1 = zip(*(shape[1:] for shape in self.shapes))
         return min(xs0), min(ys0), max(xs1), max(ys1)

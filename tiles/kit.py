@@ -123,6 +123,8 @@ RULES = _rules(
     ("npc.2", 270, "npc spacing"),
     ("li.5", 80, "li1 enclosure of licon on two opposite edges"),
     ("m1.2", 140, "met1 spacing"),
+    ("m2.2", 140, "met2 spacing"),
+    ("nwell.2a", 1270, "nwell spacing"),
     ("m1.4", 30, "met1 enclosure of mcon"),
     ("via.4a", 55, "met1 enclosure of via"),
     ("nsd.5a", 125, "implant enclosure of diff and tap"),

@@ -400,3 +400,73 @@ def pair(w, l, fingers, pattern="ABBA", name=None):
     cell.devices += finger_devices("XB", ("DB", "GB", "S", "B"), "nfet", finger, l, fingers)
     cell.devices += finger_devices("XD", ("S", "B", "S", "B"), "nfet", finger, l, 2)
     return cell
+
+
+def tie_source(cell, source_bus, tap_metal):
+    """met1 from a body tap up to the source bus above it, over the bus's width."""
+    cell.add("met1", source_bus[0], tap_metal[3], source_bus[2], source_bus[1])
+
+
+def inverter(wn, wp, l, name=None):
+    """An nfet and a pfet of one finger each, input A on the left and output Y on top.
+
+    The rows stand side by side as in the transmission gate, and one poly bar runs
+    over both gates. Each source is tied to its body tap.
+    """
+    length = gate_length(l)
+    n_finger, p_finger = finger_width(wn, 1), finger_width(wp, 1)
+    cell = Cell(name or f"inv_n{wn:g}_p{wp:g}_l{l:g}".replace(".", "p"), ("A", "Y", "VDD", "VSS"))
+
+    nfet = device_row("nfet", 0, n_finger, length, 1, "VSS", "Y")
+    gap = max(rule("difftap.9") + rule("difftap.8"), rule("nsd.1") + 2 * rule("nsd.5a"))
+    pfet = device_row("pfet", nfet.x1 + gap, p_finger, length, 1, "VDD", "Y")
+    nfet.draw(cell)
+    pfet.draw(cell)
+
+    bar_y = max(nfet.top, pfet.top) + BAR_GAP
+    span = (nfet.gate_left(0), pfet.gate_left(0) + length)
+    pad = nfet.bar(cell, [0], bar_y, "left", "A", span)
+    cell.add("poly", pfet.gate_left(0), pfet.top, pfet.gate_left(0) + length, bar_y)
+
+    drain_y = pad[3] + rule("m1.2")
+    bus(cell, nfet.strips("Y") + pfet.strips("Y"), drain_y, drain_y + BUS, "Y", (nfet.y0, drain_y + BUS))
+    for row, net, x0 in ((nfet, "VSS", pad[0]), (pfet, "VDD", pfet.x0)):
+        source = bus(cell, row.strips(net), SOURCE_BUS_Y, SOURCE_BUS_Y + BUS, net, (SOURCE_BUS_Y, DIFF_Y))
+        _, metal = tap(cell, row.kind, x0, row.x1, 0, net)
+        tie_source(cell, source, metal)
+    nwell(cell, pfet.x0, 0, pfet.x1, pfet.top)
+
+    cell.devices += finger_devices("XN", ("Y", "A", "VSS", "VSS"), "nfet", n_finger, l, 1)
+    cell.devices += finger_devices("XP", ("Y", "A", "VDD", "VDD"), "pfet", p_finger, l, 1)
+    return cell
+
+
+def reset(w_top, w_mid, l, name=None):
+    """nfets from TOP and from MID to VCM, gates on RST, in one row of fingers of w_mid/2.
+
+    The row carries VCM, TOP, VCM, ..., TOP, VCM, MID, VCM, so every drain is a
+    single diffusion between two gates. MID has one drain, the least junction
+    capacitance that a transistor on it can bring, and TOP as many as its width needs.
+    """
+    length = gate_length(l)
+    finger = finger_width(w_mid, 2)
+    top_fingers = to_nm("w_top", w_top) / finger
+    if top_fingers != int(top_fingers) or top_fingers < 2 or top_fingers % 2:
+        raise ValueError(f"w_top = {w_top} um is no even number of fingers of {um(finger)} um")
+    pairs = int(top_fingers) // 2
+    cell = Cell(name or f"reset_t{w_top:g}_m{w_mid:g}_l{l:g}".replace(".", "p"), ("TOP", "MID", "VCM", "RST", "VSS"))
+
+    regions = ("VCM",) + ("TOP", "VCM") * pairs + ("MID", "VCM")
+    row = Row("nfet", 0, DIFF_Y, finger, length, regions, ("RST",) * (2 * pairs + 2))
+    row.draw(cell)
+    pad = row.bar(cell, range(len(row.gates)), row.top + BAR_GAP, "left", "RST")
+
+    bus(cell, row.strips("VCM"), SOURCE_BUS_Y, SOURCE_BUS_Y + BUS, "VCM", (SOURCE_BUS_Y, DIFF_Y))
+    drain_y = pad[3] + rule("m1.2")
+    for net in ("TOP", "MID"):
+        bus(cell, row.strips(net), drain_y, drain_y + BUS, net, (row.y0, drain_y + BUS))
+    tap(cell, "nfet", pad[0], row.x1, 0, "VSS")
+
+    cell.devices += finger_devices("XT", ("TOP", "RST", "VCM", "VSS"), "nfet", finger, l, 2 * pairs)
+    cell.devices += finger_devices("XM", ("MID", "RST", "VCM", "VSS"), "nfet", finger, l, 2)
+    return cell

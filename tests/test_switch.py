@@ -1,0 +1,190 @@
+import math
+import shutil
+import subprocess
+from collections import Counter
+
+import pytest
+
+from cdac import build, plan, schematics
+from tiles import RuleError, inverter, reset, switch_slice
+from tiles.kit import rule
+
+from conftest import ROOT, write
+
+U6 = plan.SWITCH_FINGERS["u6"]
+BITS = range(8)
+
+
+def rule_of(call):
+    with pytest.raises(RuleError) as caught:
+        call()
+    return caught.value.rule
+
+
+def narrowed(role, width):
+    return {**U6, role: width}
+
+
+@pytest.mark.parametrize("failing, passing, name", [
+    (lambda: inverter(0.415, 1.0, 0.15), lambda: inverter(0.42, 1.0, 0.15), "difftap.2"),
+    (lambda: inverter(0.5, 0.415, 0.15), lambda: inverter(0.5, 0.42, 0.15), "difftap.2"),
+    (lambda: inverter(0.5, 1.0, 0.145), lambda: inverter(0.5, 1.0, 0.15), "poly.1a"),
+    (lambda: reset(0.83, 0.83, 0.15), lambda: reset(0.84, 0.84, 0.15), "difftap.2"),
+    (lambda: reset(2.01, 1.005, 0.15), lambda: reset(2.02, 1.01, 0.15), "x.1b"),
+    (lambda: reset(4.0, 1.0, 0.145), lambda: reset(4.0, 1.0, 0.15), "poly.1a"),
+    (lambda: switch_slice(1, False, narrowed("vss_n", 0.415)), lambda: switch_slice(1, False, narrowed("vss_n", 0.42)),
+     "difftap.2"),
+    (lambda: switch_slice(2, True, narrowed("vin_p", 0.415)), lambda: switch_slice(2, True, narrowed("vin_p", 0.42)),
+     "difftap.2"),
+    (lambda: switch_slice(1, False, U6, l=0.145), lambda: switch_slice(1, False, U6, l=0.15), "poly.1a"),
+    (lambda: switch_slice(1, False, U6, drive=(0.5, 1.002)), lambda: switch_slice(1, False, U6, drive=(0.5, 1.005)),
+     "x.1b"),
+])
+def test_rule_limits(failing, passing, name):
+    assert rule_of(failing) == name
+    assert passing().shapes
+
+
+@pytest.mark.parametrize("call", [
+    lambda: switch_slice(0, False, U6),
+    lambda: switch_slice(-1, True, U6),
+    lambda: switch_slice(1.5, True, U6),
+    lambda: switch_slice(True, True, U6),
+    lambda: switch_slice("2", True, U6),
+    lambda: switch_slice(2, True, {role: U6[role] for role in ("vref_n", "vref_p", "vss_n")}),
+    lambda: switch_slice(2, False, {role: U6[role] for role in ("vref_n", "vss_n")}),
+    lambda: switch_slice(2, False, narrowed("vref_n", math.nan)),
+    lambda: reset(None, 1.0, 0.15),
+    lambda: reset(3.5, 1.0, 0.15),
+    lambda: reset(4.2, 1.0, 0.15),
+    lambda: reset(0.0, 1.0, 0.15),
+    lambda: inverter(0.5, "1.0", 0.15),
+])
+def test_garbled_parameters_fail(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def cards(text, name):
+    """(nets, model, W, L) of every device of one subcircuit of a written schematic."""
+    lines = text.split(f".subckt {name} ", 1)[1].split(f".ends {name}", 1)[0].splitlines()[1:]
+    found = Counter()
+    for line in lines:
+        words = line.split()
+        params = dict(word.lower().split("=") for word in words[6:])
+        found[(tuple(words[1:5]), words[5], float(params["w"]), float(params["l"]))] += 1
+    return found
+
+
+def tile_cards(cell):
+    found = Counter()
+    for device in cell.devices:
+        params = dict(device.params)
+        found[(device.nets, device.model, float(params["W"]), float(params["L"]))] += 1
+    return found
+
+
+@pytest.mark.parametrize("unit", sorted(plan.UNITS))
+@pytest.mark.parametrize("bit", BITS)
+def test_every_slice_holds_the_devices_of_its_schematic(unit, bit):
+    text = schematics.block(unit)
+    assert tile_cards(build.bank_slice(bit, unit)) == cards(text, plan.slice_name(bit, unit))
+
+
+@pytest.mark.parametrize("unit", sorted(plan.UNITS))
+def test_reset_holds_the_devices_of_its_schematic(unit):
+    cell = reset(*plan.RESET[unit], plan.SWITCH_L, name=plan.reset_name(unit))
+    assert tile_cards(cell) == cards(schematics.reset(unit), plan.reset_name(unit))
+
+
+@pytest.mark.parametrize("unit", sorted(plan.UNITS))
+@pytest.mark.parametrize("bit", BITS)
+def test_switch_widths_scale_with_the_units(unit, bit):
+    fingers = plan.SWITCH_FINGERS[unit]
+    totals = Counter()
+    for device in build.bank_slice(bit, unit).devices:
+        totals[device.nets[:3]] += dict(device.params)["W"]
+    units = plan.bit_units(bit)
+    assert totals["PLATE", "DP", "VREF"] == pytest.approx(units * fingers["vref_n"])
+    assert totals["PLATE", "DPB", "VREF"] == pytest.approx(units * fingers["vref_p"])
+    assert totals["PLATE", "DN", "VSS"] == pytest.approx(units * fingers["vss_n"])
+    if bit in plan.SAMPLED_BITS:
+        assert totals["PLATE", "SAMP", "VIN"] == pytest.approx(units * fingers["vin_n"])
+        assert totals["PLATE", "SAMPB", "VIN"] == pytest.approx(units * fingers["vin_p"])
+    else:
+        assert not any("VIN" in nets for nets in totals)
+
+
+@pytest.mark.parametrize("sample", [True, False])
+def test_ports_sit_where_the_bank_expects_them(sample):
+    cell = switch_slice(4, sample, U6)
+    x0, y0, x1, y1 = cell.bbox()
+    pins = {}
+    for pin in cell.pins:
+        pins.setdefault(pin.net, []).append(pin)
+    assert set(pins) == set(cell.ports)
+    assert [(pin.layer, pin.rect[3]) for pin in pins["PLATE"]] == [("met2", y1)]
+    for net in ("DP", "DN", "SAMP") if sample else ("DP", "DN"):
+        assert [(pin.layer, pin.rect[1]) for pin in pins[net]] == [("met2", y0)]
+    assert [(pin.layer, pin.rect[0], pin.rect[1], pin.rect[3]) for pin in pins["VSS"]] == [("met1", x0, y0, y1)]
+    assert [(pin.layer, pin.rect[2], pin.rect[1], pin.rect[3]) for pin in pins["VDD"]] == [("met1", x1, y0, y1)]
+    assert [pin.layer for pin in pins["VREF"]] == ["met1"]
+
+
+def strips_under(cell, rect):
+    """met1 strips that run from the diffusion up into the pin's bus, by their x span."""
+    x0, y0, x1, _ = rect
+    diffusion = [shape for shape in cell.shapes if shape[0] == "diff"]
+    low, high = min(shape[2] for shape in diffusion), max(shape[4] for shape in diffusion)
+    return {(shape[1], shape[3]) for shape in cell.shapes
+            if shape[0] == "met1" and shape[2] <= low and shape[4] >= max(high, y0) and shape[1] < x1 and shape[3] > x0}
+
+
+@pytest.mark.parametrize("w_top, top_drains", [(1.0, 1), (4.0, 4)])
+def test_mid_has_one_drain(w_top, top_drains):
+    cell = reset(w_top, 1.0, 0.15)
+    pins = {pin.net: pin.rect for pin in cell.pins}
+    assert len(strips_under(cell, pins["MID"])) == 1
+    assert len(strips_under(cell, pins["TOP"])) == top_drains
+
+
+def test_inner_slices_pass_drc_and_lvs():
+    """The six slices that the block uses and signoff does not list, at both units."""
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not on PATH")
+    folder = ROOT / "build" / "test_switch"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    names = []
+    for unit in sorted(plan.UNITS):
+        text = schematics.block(unit)
+        for bit in BITS:
+            if bit in plan.SLICE_CELLS:
+                continue
+            name = plan.slice_name(bit, unit)
+            write(build.bank_slice(bit, unit), folder)
+            body = text.split(f".subckt {name} ", 1)[1].split(f".ends {name}", 1)[0]
+            (folder / f"{name}.spice").write_text(f".subckt {name} {body}.ends {name}\n")
+            names.append(name)
+    config = folder / "slices.toml"
+    config.write_text('include = "signoff/cdac.limits.toml"\nname = "test_switch"\n[library]\n'
+                      f"cells = [{', '.join(repr(name) for name in names)}]\n"
+                      'layout = "build/test_switch/{cell}.gds"\nschematic = "build/test_switch/{cell}.spice"\n')
+    run = subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "drc,lvs", "-v"],
+                         cwd=ROOT, capture_output=True, text=True)
+    for check in ("drc", "lvs"):
+        assert f"PASS  {check:<12} {len(names)} of {len(names)} items passed" in run.stdout, run.stdout + run.stderr
+
+
+def test_stacked_wells_keep_their_spacing():
+    cell = switch_slice(8, True, U6)
+    wells = sorted((shape[2], shape[4]) for shape in cell.shapes if shape[0] == "nwell")
+    for (_, below), (above, _) in zip(wells, wells[1:]):
+        if above > below:
+            assert above - below >= rule("nwell.2a")
+
+
+def test_merge_needs_a_net_for_every_port():
+    cell = switch_slice(1, False, U6)
+    with pytest.raises(ValueError, match="no net given for Y of"):
+        cell.merge(inverter(0.5, 1.0, 0.15), 0, 0, {"A": "DP", "VDD": "VDD", "VSS": "VSS"}, "X9")

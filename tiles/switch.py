@@ -1,0 +1,175 @@
+"""The switch slice of one CDAC bit."""
+
+from dataclasses import dataclass
+
+from .cell import Cell
+from .kit import half_on_grid, rule
+from .mos import BUS, inverter, mos, tgate, tie_source
+
+# met1 and met2 square round one via
+VIA = rule("via.1a")
+LANDING = VIA + 2 * rule("via.5a")
+TRACK = LANDING + rule("m2.2")
+STRAP = 300
+
+ROLES = ("vref_n", "vref_p", "vss_n", "vin_n", "vin_p")
+
+# each part's ports: gate pad on the left, gate pad on the right, output bus, body taps
+LEFT = {"inverter": "A", "mos": "G", "tgate": "EN"}
+RIGHT = {"tgate": "ENB"}
+OUTPUT = {"inverter": "Y", "mos": "D", "tgate": "B"}
+TAPS = {"inverter": ("VSS", "VDD"), "mos": ("B", None), "tgate": ("VSS", "VDD")}
+
+
+@dataclass
+class Part:
+    kind: str
+    cell: Cell
+    nets: dict
+    y: int = 0
+
+    def rect(self, port):
+        """The port's lowest pin, where the part is placed."""
+        x0, y0, x1, y1 = min((pin.rect for pin in self.cell.pins if pin.net == port), key=lambda rect: rect[1])
+        return x0, y0 + self.y, x1, y1 + self.y
+
+
+def layer_box(cell, layer):
+    boxes = [shape[1:] for shape in cell.shapes if shape[0] == layer]
+    if not boxes:
+        return None
+    return min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)
+
+
+def centre(low, high):
+    return low + half_on_grid(high - low)
+
+
+def via(cell, x, y):
+    """One via centred on (x, y) with a met1 and a met2 landing."""
+    half = LANDING // 2
+    cell.add("met1", x - half, y - half, x + half, y + half)
+    cell.add("met2", x - half, y - half, x + half, y + half)
+    cut = centre(0, VIA)
+    cell.add("via", x - cut, y - cut, x - cut + VIA, y - cut + VIA)
+
+
+def column(cell, x, y0, y1):
+    half = LANDING // 2
+    cell.add("met2", x - half, y0, x + half, y1)
+
+
+def switch_slice(units, sample, fingers, l=0.15, drive=(0.5, 1.0), name=None):
+    """VREF gate, VSS nfet and, if sample, VIN gate of one bit, each with one finger per unit.
+
+    fingers gives each switch's finger width in um (vref_n, vref_p, vss_n, vin_n,
+    vin_p), and drive the nfet and pfet widths of the inverters that drive the
+    pfet gates. The parts stand one above the other with their nfets on the left.
+    The gate inputs rise in met2 columns left of the parts and the inverted drives
+    in columns right of them. VSS and VDD run in met1 straps at both edges, and
+    PLATE leaves the top on met2.
+    """
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise ValueError(f"units must be a whole number from 1, not {units!r}")
+    missing = [role for role in ROLES if role not in fingers and (sample or not role.startswith("vin"))]
+    if missing:
+        raise ValueError(f"no finger width for {', '.join(missing)}")
+    ports = ("PLATE", "DP", "DN", "SAMP", "VREF", "VIN", "VDD", "VSS") if sample else \
+        ("PLATE", "DP", "DN", "VREF", "VDD", "VSS")
+    cell = Cell(name or f"switch_slice_{units}u{'_sample' if sample else ''}", ports)
+
+    supplies = {"VDD": "VDD", "VSS": "VSS"}
+    parts = []
+    if sample:
+        parts.append(Part("inverter", inverter(*drive, l), {"A": "SAMP", "Y": "SAMPB", **supplies}))
+    parts.append(Part("inverter", inverter(*drive, l), {"A": "DP", "Y": "DPB", **supplies}))
+    parts.append(Part("mos", mos("nfet", units * fingers["vss_n"], l, units),
+                      {"D": "PLATE", "G": "DN", "S": "VSS", "B": "VSS"}))
+    if sample:
+        parts.append(Part("tgate", tgate(units * fingers["vin_n"], units * fingers["vin_p"], l, units),
+                          {"A": "VIN", "B": "PLATE", "EN": "SAMP", "ENB": "SAMPB", **supplies}))
+    parts.append(Part("tgate", tgate(units * fingers["vref_n"], units * fingers["vref_p"], l, units),
+                      {"A": "VREF", "B": "PLATE", "EN": "DP", "ENB": "DPB", **supplies}))
+
+    # Each part clears the boxes below it, keeps m1.2 from the landings that stand
+    # above a drain bus, and keeps its well nwell.2a from the wells below.
+    for index, part in enumerate(parts):
+        if index:
+            part.y = max(cell.bbox()[3] - part.cell.bbox()[1],
+                         layer_box(cell, "met1")[3] + LANDING - BUS + rule("m1.2") - layer_box(part.cell, "met1")[1])
+            wells, well = layer_box(cell, "nwell"), layer_box(part.cell, "nwell")
+            if wells and well:
+                part.y = max(part.y, wells[3] + rule("nwell.2a") - well[1])
+        cell.merge(part.cell, 0, part.y, part.nets, f"X{index}")
+    metal = layer_box(cell, "met1")
+
+    # the VSS nfet's source on its tap
+    for part in parts:
+        if part.kind == "mos":
+            tie_source(cell, part.rect("S"), part.rect("B"))
+
+    # gate inputs: one column per net left of the pads, nearest first
+    pad_x1 = max(part.rect(LEFT[part.kind])[2] for part in parts)
+    left_nets = ["DP", "SAMP", "DN"] if sample else ["DP", "DN"]
+    left = {net: pad_x1 - LANDING // 2 - index * TRACK for index, net in enumerate(left_nets)}
+    # inverted drives: one column per net right of every part
+    right_nets = ["DPB", "SAMPB"] if sample else ["DPB"]
+    right = {net: metal[2] + rule("m1.2") + LANDING // 2 + index * TRACK for index, net in enumerate(right_nets)}
+
+    reach = {}
+    for part in parts:
+        port = LEFT[part.kind]
+        pad = part.rect(port)
+        net, y = part.nets[port], centre(pad[1], pad[3])
+        cell.add("met1", left[net] - LANDING // 2, y - LANDING // 2, pad[2], y + LANDING // 2)
+        via(cell, left[net], y)
+        reach.setdefault(net, []).append(y)
+
+        if part.kind in RIGHT:
+            pad = part.rect(RIGHT[part.kind])
+            net, y = part.nets[RIGHT[part.kind]], centre(pad[1], pad[3])
+            cell.add("met1", pad[0], y - LANDING // 2, right[net] + LANDING // 2, y + LANDING // 2)
+        elif part.kind == "inverter":
+            output = part.rect("Y")
+            net, y = part.nets["Y"], output[1] + LANDING // 2
+            cell.add("met1", output[0], output[1], right[net] + LANDING // 2, output[1] + LANDING)
+        else:
+            continue
+        via(cell, right[net], y)
+        reach.setdefault(net, []).append(y)
+
+    # the plate: one met2 trunk over a drain strip of every switch, out of the top
+    outputs = [part.rect(OUTPUT[part.kind]) for part in parts if part.nets[OUTPUT[part.kind]] == "PLATE"]
+    plate_x = centre(max(rect[0] for rect in outputs), min(rect[2] for rect in outputs))
+    for rect in outputs:
+        via(cell, plate_x, rect[1] + LANDING // 2)
+    _, bottom, _, top = cell.bbox()
+    column(cell, plate_x, min(rect[1] for rect in outputs), top)
+    cell.add_pin("PLATE", "met2", plate_x - LANDING // 2, top - LANDING, plate_x + LANDING // 2, top)
+
+    for net, x in left.items():
+        column(cell, x, bottom, max(reach[net]) + LANDING // 2)
+        cell.add_pin(net, "met2", x - LANDING // 2, bottom, x + LANDING // 2, bottom + LANDING)
+    for net, x in right.items():
+        column(cell, x, min(reach[net]) - LANDING // 2, max(reach[net]) + LANDING // 2)
+
+    # supply straps at both edges, each joined to its taps at tap height
+    vss_x1 = min(left.values()) - LANDING // 2 - rule("m1.2")
+    vdd_x0 = max(right.values()) + LANDING // 2 + rule("m1.2")
+    cell.add("met1", vss_x1 - STRAP, bottom, vss_x1, top)
+    cell.add("met1", vdd_x0, bottom, vdd_x0 + STRAP, top)
+    cell.add_pin("VSS", "met1", vss_x1 - STRAP, bottom, vss_x1, top)
+    cell.add_pin("VDD", "met1", vdd_x0, bottom, vdd_x0 + STRAP, top)
+    for part in parts:
+        ground, supply = TAPS[part.kind]
+        tap = part.rect(ground)
+        cell.add("met1", vss_x1, tap[1], tap[2], tap[3])
+        if supply:
+            tap = part.rect(supply)
+            cell.add("met1", tap[0], tap[1], vdd_x0, tap[3])
+
+    # VREF and VIN stay on their gates' source buses
+    for part in parts:
+        if part.kind == "tgate":
+            cell.add_pin(part.nets["A"], "met1", *part.rect("A"))
+    return cell

@@ -23,6 +23,8 @@ that names the rule as the kit's DRC deck does (`capm.1: capm w = 0.995 um, unde
 | Transmission gate | `tiles.tgate(wn, wp, l, fingers)` | `tgate_n1_p1_l0p15_f1`, `tgate_n4_p8_l0p15_f4` |
 | Matched pair | `tiles.pair(w, l, fingers, pattern)` | `pair_abba_w4_l0p5_f4`, `pair_inter_w2_l0p5_f2` |
 | Guard ring | `tiles.guard_ring(kind, inner_box, width)` | `ring_ptap_4x3_w0p29`, `ring_ptap_20x12_w0p65`, `ring_nwell_4x3_w0p29`, `ring_nwell_20x12_w0p65` |
+| Switch slice | `tiles.switch_slice(units, sample, fingers)` | `switch_slice_b7_u6`, `switch_slice_b0_u6`, `switch_slice_b7_u8`, `switch_slice_b0_u8` |
+| Reset | `tiles.reset(w_top, w_mid, l)` | `reset_u6`, `reset_u8` |
 
 `tiles.mim_capacitance(w, l, cap)` gives one unit's capacitance and relative mismatch
 sigma from the kit's model at the nominal, high or low cap corner. The benches read
@@ -46,9 +48,11 @@ VREF switches are sized.
 `doc/guard_rings.rst` describes the p-tap and n-well rings and our own check that a
 ring is closed in tap, li1 and met1 (`python -m tiles.checks ring GDS CELL`).
 
-The block and the other benches are not built yet. `signoff/pending` lists
-every row and part of the specification that is still open, and `doc/cdac8.rst` holds
-the rules that the block will be driven by.
+The block `cdac8` has its schematic at both unit sizes (`netlist/cdac8_u6.spice`,
+`netlist/cdac8_u8.spice`), with a switch slice per bit and the reset drawn as tiles.
+`doc/cdac8.rst` gives its switch sizes, the settle, sampling and hand-off figures of
+the schematic and the rules it is driven by. Its layout is not drawn yet.
+`signoff/pending` lists every row and part of the specification that is still open.
 
 ## Set-up
 
@@ -58,7 +62,8 @@ and KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signof
 ```
 make          # Python packages into build/venv, every layout into build/UNIT/gds
 make test     # the tests, the model bench, our connectivity check on every via stack, strap
-              # and guard ring, then the ring check on every guard ring
+              # and guard ring, the ring check on every guard ring, then the settle and
+              # sampling figures of the block's schematic at both sizes
 ```
 
 `make netlist` rewrites the committed schematics under `netlist/` from the sizing
@@ -66,9 +71,14 @@ plan, and `make rings` runs the ring check alone on the rings already built. `ma
 coupling` extracts the block's array at both sizes and prints its coupling report,
 `make ron` extracts both transmission gates and writes their on-resistance table
 (`doc/tgate_ron.rst`), and `make sample-switch` runs the schematic-level sampling
-study of `doc/design_review.rst`. The tests call `signoff extract` on the array and
-on the smaller transmission gate, and `signoff run --only drc` on transistor tiles
-placed inside guard rings. `make` installs gdstk, numpy, sympy and pytest from PyPI.
+study of `doc/design_review.rst`. `make settle`, `make sampling`, `make handoff` and
+`make bits` run the block's benches on its schematic at both sizes through `signoff
+sim`: the MSB and carry settling, the sampling error after 100 ns, TOP and MID through
+the hand-off to the MSB trial at ff 85 C and ss -40 C, and each bit's switch settling.
+The tests call `signoff extract` on the array and
+on the smaller transmission gate, `signoff run --only drc` on transistor tiles
+placed inside guard rings, `signoff run --only drc,lvs` on the six switch slices
+that only the block uses, and `signoff sim` on the block's schematic. `make` installs gdstk, numpy, sympy and pytest from PyPI.
 jinja2 (extra `datasheet`) is declared in `pyproject.toml` and joins the install
 when the datasheet writer that imports it is built.
 
