@@ -181,8 +181,8 @@ Notes on the second reading
 ---------------------------
 
 S1 follows from the plan's own charge relation, TOP = VCM + V_dac - (240/255) VIN,
-with V_dac = 0. It was first worked by hand. The hand-off bench now runs the block's
-schematic in the driven order (``doc/cdac8.rst``).
+with V_dac = 0, and was first shown from that relation alone. The hand-off bench now
+runs the block's schematic in the driven order (``doc/cdac8.rst``).
 
 S2 was simulated with ``make sample-switch`` (``benches/sample_switch.sp``): one
 nfet_01v8 and one pfet_01v8, each 8 um by 0.15 um, charging 8 x 87 fF from 0 V at
