@@ -47,27 +47,21 @@ rings:
 model-bench: $(VENV)/installed
 	env -u SIGNOFF_NETLIST $(PY) benches/model.py --dir build/bench/model --netlist netlist/cdac8_u6.spice --cell cdac8
 
-# cdac8 on its schematic at ss -40 C, both sizes; signoff sim fails on a missed row
-settle sampling: $(VENV)/installed
+# The block's benches on its schematic at both sizes, each log kept in build/bench:
+# settle and sampling at ss -40 C, the hand-off to the MSB trial (review case S1) at
+# ff 85 C and ss -40 C, and each bit's switch settling. signoff sim fails on a
+# missed row.
+CORNERS_settle := ss_m40
+CORNERS_sampling := ss_m40
+CORNERS_handoff := ff_85,ss_m40
+CORNERS_bits := ss_m40
+settle sampling handoff bits: $(VENV)/installed
+	mkdir -p build/bench
 	status=0; \
 	for unit in $(UNITS); do \
-	  signoff sim signoff/cdac.toml $@ --schematic --corner ss_m40 -D unit=$$unit || status=1; \
-	done; \
-	exit $$status
-
-# TOP and MID through the hand-off to the MSB trial (review case S1)
-handoff: $(VENV)/installed
-	status=0; \
-	for unit in $(UNITS); do \
-	  signoff sim signoff/cdac.toml handoff --schematic --corner ff_85,ss_m40 -D unit=$$unit || status=1; \
-	done; \
-	exit $$status
-
-# each bit's switch settling and VIN sampling, for the switch widths
-bits: $(VENV)/installed
-	status=0; \
-	for unit in $(UNITS); do \
-	  signoff sim signoff/cdac.toml bits --schematic --corner ss_m40 -D unit=$$unit || status=1; \
+	  signoff sim signoff/cdac.toml $@ --schematic --corner $(CORNERS_$@) -D unit=$$unit \
+	    > build/bench/$@_$$unit.log 2>&1 || status=1; \
+	  cat build/bench/$@_$$unit.log; \
 	done; \
 	exit $$status
 
@@ -76,14 +70,13 @@ bits: $(VENV)/installed
 # the rows.
 FIGURES := settle:msb_settle_ns sampling:sampling_error_lsb
 block-figures: $(VENV)/installed
-	mkdir -p build/bench
+	rm -f build/bench/settle_*.log build/bench/sampling_*.log
+	-$(MAKE) --no-print-directory -k settle sampling
 	for pair in $(FIGURES); do \
 	  bench=$${pair%%:*}; figure=$${pair#*:}; \
 	  for unit in $(UNITS); do \
-	    log=build/bench/$${bench}_$$unit.log; \
-	    signoff sim signoff/cdac.toml $$bench --schematic --corner ss_m40 -D unit=$$unit > $$log 2>&1; \
-	    cat $$log; \
-	    grep -Eq "$$figure=[-+.0-9eE]+" $$log || { echo "$$bench printed no $$figure for $$unit"; exit 1; }; \
+	    grep -Eq "$$figure=[-+.0-9eE]+" build/bench/$${bench}_$$unit.log 2>/dev/null \
+	      || { echo "$$bench printed no $$figure for $$unit"; exit 1; }; \
 	  done; \
 	done
 

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Sampling bench post script: the largest sampling error over the input levels."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
-from cdac.measure import MeasureError, read_named
+from cdac.measure import MeasureError, post_script, read_named
 
 # as in the deck's foreach
 LEVELS_MV = (900, 950, 1000, 1050, 1100)
@@ -32,22 +30,13 @@ def sampling_error(sampled, settled, vref):
     return errors[worst], worst
 
 
+def figures(folder, vref):
+    sampled, settled = read_log((Path(folder) / "run.log").read_text())
+    return {"sampling_error_lsb": sampling_error(sampled, settled, vref)[0]}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vref", type=float, default=os.environ.get("SIGNOFF_VREF"))
-    args = parser.parse_args(argv)
-    try:
-        if args.dir is None or args.vref is None:
-            raise MeasureError("give --dir and --vref, or run under signoff")
-        sampled, settled = read_log((Path(args.dir) / "run.log").read_text())
-        error, level = sampling_error(sampled, settled, args.vref)
-    except (OSError, ValueError) as failure:
-        print(f"sampling bench failed: {failure}", file=sys.stderr)
-        return 1
-    print(f"worst level {level} mV")
-    print(f"sampling_error_lsb = {error:.4f}")
-    return 0
+    return post_script(argv, __doc__, "sampling bench", figures, needs=("vref",))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Settle bench post script: MSB and carry settling from the deck's traces."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
-from cdac.measure import MeasureError
+from cdac.measure import post_script
 from cdac.settle import read_trace, rising_edge, settle_time
 
 WINDOW = 200e-9
@@ -35,21 +33,7 @@ def figures(folder, vdd, vref):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--vref", type=float, default=os.environ.get("SIGNOFF_VREF"))
-    args = parser.parse_args(argv)
-    try:
-        if None in (args.dir, args.vdd, args.vref):
-            raise MeasureError("give --dir, --vdd and --vref, or run under signoff")
-        values = figures(args.dir, args.vdd, args.vref)
-    except (OSError, ValueError) as error:
-        print(f"settle bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return post_script(argv, __doc__, "settle bench", figures)
 
 
 if __name__ == "__main__":

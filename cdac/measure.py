@@ -1,10 +1,13 @@
 """ngspice runs and the figures read from their output."""
 
+import argparse
 import math
 import os
 import re
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 
 class MeasureError(ValueError):
@@ -130,3 +133,28 @@ def model_error(model, simulated):
         if error > worst:
             worst, worst_code = error, code
     return worst, worst_code
+
+
+def post_script(argv, description, label, figures, needs=("vdd", "vref")):
+    """A bench's post script: figures(folder, *needs) of the run folder, printed as 'name = value'.
+
+    The folder and the corner's values come from signoff's environment or the
+    command line. Returns the exit status; any failure prints why and no figure.
+    """
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"))
+    for name in needs:
+        parser.add_argument(f"--{name}", type=float, default=os.environ.get(f"SIGNOFF_{name.upper()}"))
+    args = parser.parse_args(argv)
+    values = [getattr(args, name) for name in ("dir", *needs)]
+    try:
+        if None in values:
+            options = ["--dir", *(f"--{name}" for name in needs)]
+            raise MeasureError(f"give {', '.join(options[:-1])} and {options[-1]}, or run under signoff")
+        found = figures(*values)
+    except (OSError, ValueError) as error:
+        print(f"{label} failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
+    return 0

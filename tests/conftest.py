@@ -1,7 +1,10 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -19,3 +22,32 @@ def damage(path, edit):
     library = gdstk.read_gds(str(path))
     edit(library.cells[0])
     library.write_gds(str(path))
+
+
+def signoff_checks(folder, cells, checks):
+    """signoff's output on cells written to folder under the project as NAME.gds and NAME.spice."""
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not on PATH")
+    where = folder.relative_to(ROOT)
+    config = folder / "cells.toml"
+    config.write_text(f'include = "signoff/cdac.limits.toml"\nname = "{folder.name}"\n[library]\n'
+                      f"cells = [{', '.join(repr(name) for name in cells)}]\n"
+                      f'layout = "{where}/{{cell}}.gds"\nschematic = "{where}/{{cell}}.spice"\n')
+    run = subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", checks, "-v"],
+                         cwd=ROOT, capture_output=True, text=True)
+    return run.stdout + run.stderr
+
+
+def signoff_sim(bench, corners, out, unit="u6"):
+    """Run folders by corner of one bench of signoff/cdac.toml on cdac8's schematic.
+
+    signoff sim also exits 1 when a figure misses its row, so the caller judges the
+    run by the figures it reads from the folders.
+    """
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    command = ["signoff", "sim", "signoff/cdac.toml", bench, "--schematic", "--corner", ",".join(corners),
+               "-D", f"unit={unit}", "--out", str(out)]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(run.stdout + run.stderr)
+    return {corner: Path(out) / "spec" / bench / corner for corner in corners}

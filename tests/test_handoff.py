@@ -1,6 +1,6 @@
 import pytest
 
-from block_runs import signoff_sim
+from conftest import signoff_sim
 from cdac.measure import read_named
 
 CORNERS = ("ff_85", "ss_m40")

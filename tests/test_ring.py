@@ -13,7 +13,7 @@ from tiles.checks import CheckError, main, ring
 from tiles.kit import LAYERS
 from tiles.ring import grow
 
-from conftest import ROOT, damage, write
+from conftest import ROOT, damage, signoff_checks, write
 
 SMALL = ((0, 0, 4, 3), 0.29)
 
@@ -93,10 +93,8 @@ def test_contact_rows_follow_the_width(width, licons, mcons):
         assert len(rows) == count, layer
 
 
-def test_tiles_at_the_box_edge_pass_drc(tmp_path):
+def test_tiles_at_the_box_edge_pass_drc():
     """Each transistor tile, its bounding box taken as the inner box, passes signoff's drc inside the ring."""
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH")
     inside = {"ptap_nfet": ("ptap", mos("nfet", 4.0, 0.15, 4)), "nwell_pfet": ("nwell", mos("pfet", 8.0, 0.15, 4)),
               "ptap_pfet": ("ptap", mos("pfet", 2.0, 0.5, 1)), "ptap_tgate": ("ptap", tgate(4.0, 8.0, 0.15, 4)),
               "ptap_pair": ("ptap", pair(4.0, 0.5, 4, "ABBA"))}
@@ -110,13 +108,8 @@ def test_tiles_at_the_box_edge_pass_drc(tmp_path):
         cell.shapes, cell.pins, cell.devices = tile.shapes + around.shapes, tile.pins + around.pins, tile.devices
         write(cell, folder)
         (folder / f"{name}.spice").write_text(cell.spice())
-    config = folder / "rings.toml"
-    config.write_text('include = "signoff/cdac.limits.toml"\nname = "test_ring"\n[library]\n'
-                      f"cells = [{', '.join(repr(name) for name in inside)}]\n"
-                      'layout = "build/test_ring/{cell}.gds"\nschematic = "build/test_ring/{cell}.spice"\n')
-    run = subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "drc", "-v"],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert f"PASS  drc          {len(inside)} of {len(inside)} items passed" in run.stdout, run.stdout + run.stderr
+    output = signoff_checks(folder, inside, "drc")
+    assert f"PASS  drc          {len(inside)} of {len(inside)} items passed" in output, output
 
 
 # ring check

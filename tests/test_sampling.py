@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from block_runs import signoff_sim
+from conftest import signoff_sim
 from bench_loader import load_bench
 from cdac.measure import MeasureError, read_named
 

@@ -1,15 +1,14 @@
 import math
 import shutil
-import subprocess
 from collections import Counter
 
 import pytest
 
-from cdac import build, plan, schematics
+from cdac import build, plan, schematics, spice
 from tiles import RuleError, inverter, reset, switch_slice
 from tiles.kit import rule
 
-from conftest import ROOT, write
+from conftest import ROOT, signoff_checks, write
 
 U6 = plan.SWITCH_FINGERS["u6"]
 BITS = range(8)
@@ -67,10 +66,8 @@ def test_garbled_parameters_fail(call):
 
 def cards(text, name):
     """(nets, model, W, L) of every device of one subcircuit of a written schematic."""
-    lines = text.split(f".subckt {name} ", 1)[1].split(f".ends {name}", 1)[0].splitlines()[1:]
     found = Counter()
-    for line in lines:
-        words = line.split()
+    for _, words in spice.subcircuits(text)[name][1]:
         params = dict(word.lower().split("=") for word in words[6:])
         found[(tuple(words[1:5]), words[5], float(params["w"]), float(params["l"]))] += 1
     return found
@@ -87,8 +84,8 @@ def tile_cards(cell):
 @pytest.mark.parametrize("unit", sorted(plan.UNITS))
 @pytest.mark.parametrize("bit", BITS)
 def test_every_slice_holds_the_devices_of_its_schematic(unit, bit):
-    text = schematics.block(unit)
-    assert tile_cards(build.bank_slice(bit, unit)) == cards(text, plan.slice_name(bit, unit))
+    name = plan.slice_name(bit, unit)
+    assert tile_cards(build.bank_slice(bit, unit)) == cards(schematics.switch_slice(bit, unit), name)
 
 
 @pytest.mark.parametrize("unit", sorted(plan.UNITS))
@@ -150,30 +147,20 @@ def test_mid_has_one_drain(w_top, top_drains):
 
 def test_inner_slices_pass_drc_and_lvs():
     """The six slices that the block uses and signoff does not list, at both units."""
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH")
     folder = ROOT / "build" / "test_switch"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     names = []
     for unit in sorted(plan.UNITS):
-        text = schematics.block(unit)
         for bit in BITS:
-            if bit in plan.SLICE_CELLS:
-                continue
-            name = plan.slice_name(bit, unit)
-            write(build.bank_slice(bit, unit), folder)
-            body = text.split(f".subckt {name} ", 1)[1].split(f".ends {name}", 1)[0]
-            (folder / f"{name}.spice").write_text(f".subckt {name} {body}.ends {name}\n")
-            names.append(name)
-    config = folder / "slices.toml"
-    config.write_text('include = "signoff/cdac.limits.toml"\nname = "test_switch"\n[library]\n'
-                      f"cells = [{', '.join(repr(name) for name in names)}]\n"
-                      'layout = "build/test_switch/{cell}.gds"\nschematic = "build/test_switch/{cell}.spice"\n')
-    run = subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "drc,lvs", "-v"],
-                         cwd=ROOT, capture_output=True, text=True)
+            if bit not in plan.SLICE_CELLS:
+                name = plan.slice_name(bit, unit)
+                write(build.bank_slice(bit, unit), folder)
+                (folder / f"{name}.spice").write_text(schematics.switch_slice(bit, unit))
+                names.append(name)
+    output = signoff_checks(folder, names, "drc,lvs")
     for check in ("drc", "lvs"):
-        assert f"PASS  {check:<12} {len(names)} of {len(names)} items passed" in run.stdout, run.stdout + run.stderr
+        assert f"PASS  {check:<12} {len(names)} of {len(names)} items passed" in output, output
 
 
 def test_stacked_wells_keep_their_spacing():

@@ -65,8 +65,12 @@ class Cell:
             self.devices.append(Device(prefix + device.name, tuple(nets.get(net, net) for net in device.nets),
                                        device.model, device.params))
 
-    def bbox(self):
-        xs0, ys0, xs1, ys1 = zip(*(shape[1:] for shape in self.shapes))
+    def bbox(self, layer=None):
+        """Bounding box of every shape, or of one layer's; None if the layer has no shape."""
+        boxes = [shape[1:] for shape in self.shapes if layer is None or shape[0] == layer]
+        if not boxes:
+            return None
+        xs0, ys0, xs1, ys1 = zip(*boxes)
         return min(xs0), min(ys0), max(xs1), max(ys1)
 
     def area_nm2(self, layer):
@@ -114,8 +118,6 @@ class Cell:
         obstructions = {}
         for layer in self.layers():
             if layer in METALS:
-                boxes = [shape[1:] for shape in self.shapes if shape[0] == layer]
-                bx0, by0, bx1, by1 = (min(b[0] for b in boxes), min(b[1] for b in boxes),
-                                      max(b[2] for b in boxes), max(b[3] for b in boxes))
+                bx0, by0, bx1, by1 = self.bbox(layer)
                 obstructions[layer] = (um(bx0 - x0), um(by0 - y0), um(bx1 - x0), um(by1 - y0))
         return {"size": (um(x1 - x0), um(y1 - y0)), "pins": pins, "obstructions": obstructions}

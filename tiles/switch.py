@@ -3,12 +3,12 @@
 from dataclasses import dataclass
 
 from .cell import Cell
-from .kit import half_on_grid, rule
+from .kit import cut_between, half_on_grid, rule
 from .mos import BUS, inverter, mos, tgate, tie_source
+from .vias import cut_array
 
 # met1 and met2 square round one via
-VIA = rule("via.1a")
-LANDING = VIA + 2 * rule("via.5a")
+LANDING = rule("via.1a") + 2 * rule("via.5a")
 TRACK = LANDING + rule("m2.2")
 STRAP = 300
 
@@ -34,24 +34,16 @@ class Part:
         return x0, y0 + self.y, x1, y1 + self.y
 
 
-def layer_box(cell, layer):
-    boxes = [shape[1:] for shape in cell.shapes if shape[0] == layer]
-    if not boxes:
-        return None
-    return min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)
-
-
 def centre(low, high):
     return low + half_on_grid(high - low)
 
 
 def via(cell, x, y):
     """One via centred on (x, y) with a met1 and a met2 landing."""
-    half = LANDING // 2
-    cell.add("met1", x - half, y - half, x + half, y + half)
-    cell.add("met2", x - half, y - half, x + half, y + half)
-    cut = centre(0, VIA)
-    cell.add("via", x - cut, y - cut, x - cut + VIA, y - cut + VIA)
+    box = (x - LANDING // 2, y - LANDING // 2, x + LANDING // 2, y + LANDING // 2)
+    cell.add("met1", *box)
+    cell.add("met2", *box)
+    cut_array(cell, cut_between("met1", "met2"), *box)
 
 
 def column(cell, x, y0, y1):
@@ -96,12 +88,12 @@ def switch_slice(units, sample, fingers, l=0.15, drive=(0.5, 1.0), name=None):
     for index, part in enumerate(parts):
         if index:
             part.y = max(cell.bbox()[3] - part.cell.bbox()[1],
-                         layer_box(cell, "met1")[3] + LANDING - BUS + rule("m1.2") - layer_box(part.cell, "met1")[1])
-            wells, well = layer_box(cell, "nwell"), layer_box(part.cell, "nwell")
+                         cell.bbox("met1")[3] + LANDING - BUS + rule("m1.2") - part.cell.bbox("met1")[1])
+            wells, well = cell.bbox("nwell"), part.cell.bbox("nwell")
             if wells and well:
                 part.y = max(part.y, wells[3] + rule("nwell.2a") - well[1])
         cell.merge(part.cell, 0, part.y, part.nets, f"X{index}")
-    metal = layer_box(cell, "met1")
+    metal = cell.bbox("met1")
 
     # the VSS nfet's source on its tap
     for part in parts:
