@@ -3,10 +3,13 @@
 import argparse
 from pathlib import Path
 
-from tiles import guard_ring, mim_unit, mos, pair, reset, strap, switch_slice, tgate, via_stack
-from tiles.array import Group, Node, cc_array
+from tiles import Cell, RouteError, guard_ring, mim_unit, mos, pair, reset, strap, switch_slice, tgate, via_stack
+from tiles.array import CHANNEL, Group, Node, cc_array
+from tiles.kit import half_on_grid, rule, um
+from tiles.ring import CLEAR
 
 from . import plan
+from .schematics import BLOCK_PORTS
 
 
 def array(unit):
@@ -34,8 +37,403 @@ def cells(unit):
     drawn += [pair(*values, name=name) for name, values in plan.PAIRS.items()]
     drawn += [guard_ring(*values, name=name) for name, values in plan.RINGS.items()]
     drawn += [bank_slice(bit, unit) for bit in plan.SLICE_CELLS]
-    drawn.append(reset(*plan.RESET[unit], plan.SWITCH_L, name=plan.reset_name(unit)))
+    drawn.append(reset(*plan.RESET[unit], plan.SWITCH_L, plan.RESET_GAP, name=plan.reset_name(unit)))
     return drawn
+
+
+# Block assembly: the tiles are copied in unchanged and the code below adds routing.
+
+# met1 to met3 stacks and the bottom-plate tracks on met3
+STACK = 500
+TRACK = 500
+TRACK_PITCH = 800
+# met4 of TOP and MID outside the array, and the grounded line between them
+ROUTE = 300
+SLICE_GAP = 300
+# tap width of every ring in the block, two rows of contacts
+RING_WIDTH = 650
+RING_MARGIN = CLEAR + RING_WIDTH
+# between routes and the rings or tiles they pass
+SPACE = 400
+# the plate's met2 column under its track, as wide as the slice's pin
+COLUMN = rule("via.1a") + 2 * rule("via.5a")
+PIN = 500
+SQUARE2 = rule("via2.1a") + 2 * rule("via2.5")
+
+
+def centred(x, y, width, height):
+    x0, y0 = x - half_on_grid(width), y - half_on_grid(height)
+    return x0, y0, x0 + width, y0 + height
+
+
+def middle(low, high):
+    return low + half_on_grid(high - low)
+
+
+def moved(rect, dx, dy):
+    x0, y0, x1, y1 = rect
+    return x0 + dx, y0 + dy, x1 + dx, y1 + dy
+
+
+def union(*rects):
+    return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+def pin_of(cell, net, layer=None):
+    """The lowest pin of net in cell."""
+    pins = [pin.rect for pin in cell.pins if pin.net == net and layer in (None, pin.layer)]
+    if not pins:
+        raise RouteError(f"{cell.name} has no pin {net}")
+    return min(pins, key=lambda rect: rect[1])
+
+
+def cut(cell, layer, x, y):
+    """One cut of layer centred on (x, y)."""
+    size = rule({"via": "via.1a", "via2": "via2.1a"}[layer])
+    cell.add(layer, *centred(x, y, size, size))
+
+
+def rising_strips(cell, bus):
+    """met1 strips that rise from a source bus into its diffusion, left to right."""
+    x0, y0, x1, y1 = bus
+    return sorted(shape[1:] for shape in cell.shapes
+                  if shape[0] == "met1" and shape[2] == y0 and shape[4] > y1
+                  and x0 <= shape[1] and shape[3] <= x1 and shape[3] - shape[1] < COLUMN)
+
+
+def clear_of(cell, layer, rect, space):
+    x0, y0, x1, y1 = rect
+    return not any(shape[0] == layer and shape[1] < x1 + space and x0 - space < shape[3]
+                   and shape[2] < y1 + space and y0 - space < shape[4] for shape in cell.shapes)
+
+
+def track_order(pins, plates):
+    """Bits from the lowest bottom-plate track to the highest.
+
+    pins and plates give each bit's x at the array and at its slice. A bit's
+    landing at its pin holds met2, so another bit's met2 column down to its slice
+    must not pass it: where the two come within reach, the column's track goes below.
+    """
+    reach = STACK // 2 + COLUMN // 2 + rule("m2.2")
+    below = {bit: set() for bit in pins}
+    for bit in pins:
+        for other in pins:
+            if other == bit:
+                continue
+            if abs(pins[bit] - pins[other]) < reach:
+                raise RouteError(f"the pins of B{bit} and B{other} stand {um(abs(pins[bit] - pins[other]))} um "
+                                 f"apart, under the {um(reach)} um that two landings need")
+            if abs(pins[bit] - plates[other]) < reach:
+                below[bit].add(other)
+    order = []
+    while len(order) < len(pins):
+        ready = [bit for bit in sorted(pins) if bit not in order and below[bit] <= set(order)]
+        if not ready:
+            raise RouteError("no order of the bottom-plate tracks keeps every landing clear")
+        order.append(ready[0])
+    return order
+
+
+def stacks_needed(pin, plate, net):
+    """1 where the plate's column fits in the pin's stack, 2 where it needs a track and its own stack."""
+    offset = abs(pin - plate)
+    if offset <= (STACK - COLUMN) // 2:
+        return 1
+    if offset < STACK + rule("via2.2"):
+        raise RouteError(f"{net}'s slice stands {um(offset)} um off its pin, too far for one stack "
+                         f"and too near for two")
+    return 2
+
+
+class Block:
+    """cdac8 of one unit variant: the array, the reset below its MID exit, the bottom-plate
+    tracks and the switch bank, each bank and the reset in a p-tap ring, all in the block's ring."""
+
+    def __init__(self, unit):
+        self.unit = unit
+        self.cell = Cell("cdac8", tuple(BLOCK_PORTS.split()))
+        self.array = array(unit)
+        self.bits = range(len(plan.LSB_UNITS) + len(plan.MSB_UNITS))
+        self.slices = {bit: bank_slice(bit, unit) for bit in self.bits}
+        # mirrored, so that MID's drain comes first from the left and TOP's drains follow
+        self.reset = reset(*plan.RESET[unit], plan.SWITCH_L, plan.RESET_GAP, name=plan.reset_name(unit)).mirrored()
+        self.left = {}  # port: (layer, y0, y1, x1) of a route that leaves by the left edge
+        self.right = {}  # port: (layer, y0, y1, x0) of a route that leaves by the right edge
+        self.down = {}  # port: (x0, x1, y1) of a met2 column that leaves by the bottom edge
+
+    def draw(self):
+        self.cell.merge(self.array, 0, 0, {port: port for port in self.array.ports}, "XA")
+        self.outline = self.array.bbox()
+        self.draw_reset()
+        self.place_bank()
+        self.draw_tracks()
+        self.draw_bank()
+        self.draw_ring()
+        return self.cell
+
+    def add(self, layer, rect):
+        self.cell.add(layer, *rect)
+
+    def stack(self, net, bottom, top, rect):
+        x0, y0, x1, y1 = rect
+        self.cell.merge(via_stack(bottom, top, um(x1 - x0), um(y1 - y0)), x0, y0, {"A": net}, "")
+
+    def ring(self, content):
+        """A p-tap ring on VSS around content; returns the outer edge of its tap."""
+        tile = guard_ring("ptap", tuple(um(value) for value in content), um(RING_WIDTH))
+        self.cell.merge(tile, 0, 0, {"VSS": "VSS"}, "")
+        # its implant reaches past the tap, and the next ring out must keep nsd.1 from it
+        self.outline = union(self.outline, tile.bbox())
+        return tile.bbox("tap")
+
+    # reset, MID and TOP
+
+    def draw_reset(self):
+        reset_cell = self.reset
+        mid_exit = pin_of(self.array, "MID", "met4")
+        mid_x = middle(mid_exit[0], mid_exit[2])
+        local_mid = pin_of(reset_cell, "MID")
+        local_top = pin_of(reset_cell, "TOP")
+
+        # drain landings up to met4 on each drain bus, TOP's at the far end from MID
+        top_landing = (local_top[2] - STACK, local_top[1], local_top[2], local_top[1] + STACK)
+        mid_landing = centred(middle(local_mid[0], local_mid[2]), local_mid[1] + STACK // 2, STACK, STACK)
+        content = union(reset_cell.bbox(), top_landing, mid_landing)
+
+        # the reset's ring stands just under the array
+        dx = mid_x - middle(local_mid[0], local_mid[2])
+        dy = self.array.bbox()[1] - SPACE - RING_MARGIN - content[3]
+        self.cell.merge(reset_cell, dx, dy, {port: port for port in reset_cell.ports}, "XR")
+        top_landing, mid_landing = moved(top_landing, dx, dy), moved(mid_landing, dx, dy)
+        self.stack("TOP", "met1", "met4", top_landing)
+        self.stack("MID", "met1", "met4", mid_landing)
+
+        # RST and VCM to met2, leaving by the right edge
+        rst = moved(pin_of(reset_cell, "RST"), dx, dy)
+        rst_x, rst_y = middle(rst[0], rst[2]), middle(rst[1], rst[3])
+        rst_landing = centred(rst_x, rst_y, COLUMN, COLUMN)
+        self.add("met1", rst_landing)
+        self.add("met2", rst_landing)
+        cut(self.cell, "via", rst_x, rst_y)
+        self.right["RST"] = ("met2", rst_landing[1], rst_landing[3], rst_landing[0])
+
+        # VCM's landing stands beyond the end of its bus, m1.2 above the tap
+        vcm = moved(pin_of(reset_cell, "VCM"), dx, dy)
+        tap = moved(pin_of(reset_cell, "VSS"), dx, dy)
+        vcm_y0 = tap[3] + rule("m1.2")
+        vcm_x1 = rst_landing[2] + COLUMN // 2
+        vcm_landing = (vcm_x1 - COLUMN, vcm_y0, vcm_x1, vcm_y0 + COLUMN)
+        self.add("met1", (vcm[2] - COLUMN, vcm[1], vcm_x1, vcm[3]))
+        self.add("met1", vcm_landing)
+        self.add("met2", vcm_landing)
+        cut(self.cell, "via", middle(vcm_landing[0], vcm_landing[2]), middle(vcm_landing[1], vcm_landing[3]))
+        self.right["VCM"] = ("met2", vcm_landing[1], vcm_landing[3], vcm_landing[0])
+        content = union(moved(content, dx, dy), vcm_landing, rst_landing)
+
+        outer = self.ring(content)
+        self.reset_ring = outer
+        band = (outer[2] - RING_WIDTH, outer[1], outer[2], outer[3])
+        # the reset's tap to the ring, and the ring to the block's ring by met2
+        self.add("met1", (tap[2] - COLUMN, tap[1], band[2], tap[3]))
+        vss_y1 = vcm_landing[1] - rule("m2.2")
+        vss_landing = centred(middle(band[0], band[2]), vss_y1 - COLUMN // 2, COLUMN, COLUMN)
+        self.add("met1", vss_landing)
+        self.add("met2", vss_landing)
+        cut(self.cell, "via", middle(vss_landing[0], vss_landing[2]), middle(vss_landing[1], vss_landing[3]))
+        self.vss_route = (vss_landing[1], vss_landing[3], vss_landing[0])
+
+        # MID straight down from its exit. TOP comes down the array's right spine and in at
+        # its landing's height, over a grounded met3 strip that keeps it off the bottom-plate
+        # pins it crosses (a crossing of met4 over met1 holds about 0.04 fF).
+        self.add("met4", (mid_exit[0], mid_landing[1], mid_exit[2], mid_exit[1] + ROUTE))
+        spine = self.right_spine()
+        self.add("met4", (spine[0], top_landing[1], spine[2], spine[1] + ROUTE))
+        self.add("met4", (top_landing[0], top_landing[1], spine[2], top_landing[3]))
+        band_x = middle(outer[2] - RING_WIDTH, outer[2])
+        strip = (band_x - STACK // 2, top_landing[1] - ROUTE, spine[2] + ROUTE, top_landing[3] + ROUTE)
+        self.add("met3", strip)
+        self.stack("VSS", "met1", "met3", (strip[0], strip[3] - STACK, strip[0] + STACK, strip[3]))
+        self.top_strip = strip
+
+        # a grounded met4 line between the two, over the gap between the reset's rows,
+        # across the ring from side to side and up to the array
+        shield_x = middle(moved(local_mid, dx, dy)[2], moved(local_top, dx, dy)[0])
+        shield = (shield_x - ROUTE // 2, outer[1] + RING_WIDTH // 2, shield_x - ROUTE // 2 + ROUTE,
+                  self.array.bbox()[1])
+        self.add("met4", shield)
+        for band_y in (outer[1] + RING_WIDTH // 2, outer[3] - RING_WIDTH // 2):
+            self.stack("VSS", "met1", "met4", centred(shield_x, band_y, STACK, STACK))
+        self.outline = union(self.outline, strip)
+
+    def right_spine(self):
+        """TOP's met4 spine right of the array's last column."""
+        edge = self.array.bbox()[2]
+        spines = [shape[1:] for shape in self.array.shapes if shape[0] == "met4" and shape[1] >= edge - CHANNEL
+                  and shape[4] - shape[2] > shape[3] - shape[1]]
+        if len(spines) != 1:
+            raise RouteError(f"the array has {len(spines)} met4 spines right of its last column, not one")
+        return spines[0]
+
+    # switch bank
+
+    def place_bank(self):
+        """Slices left to right from bit 0, bottoms level, the bank ring's left side under the array's."""
+        self.offsets = {}
+        x = self.array.bbox()[0] + RING_MARGIN
+        heights = [self.slices[bit].bbox()[3] - self.slices[bit].bbox()[1] for bit in self.bits]
+        tracks_y1 = self.reset_ring[1] - SPACE
+        bank_top = tracks_y1 - len(self.bits) * TRACK_PITCH - SPACE - RING_MARGIN
+        self.tracks_y1 = tracks_y1
+        bottom = bank_top - max(heights)
+        for bit in self.bits:
+            x0, y0, x1, _ = self.slices[bit].bbox()
+            self.offsets[bit] = (x - x0, bottom - y0)
+            x += x1 - x0 + SLICE_GAP
+        self.bank_bottom = bottom
+        self.bank_top = bank_top
+
+    def slice_pin(self, bit, net):
+        return moved(pin_of(self.slices[bit], net), *self.offsets[bit])
+
+    def draw_tracks(self):
+        """Each bottom plate from the array's met1 pin down to its met3 track, along it and
+        down on met2 to its slice."""
+        pins, plates = {}, {}
+        for bit in self.bits:
+            rect = pin_of(self.array, f"B{bit}", "met1")
+            pins[bit] = middle(rect[0], rect[2])
+            rect = self.slice_pin(bit, "PLATE")
+            plates[bit] = middle(rect[0], rect[2])
+
+        order = track_order(pins, plates)
+        for index, bit in enumerate(order):
+            y = self.tracks_y1 - (len(order) - 1 - index) * TRACK_PITCH - TRACK // 2
+            net = f"B{bit}"
+            pin = pin_of(self.array, net, "met1")
+            self.add("met1", (pin[0], y - STACK // 2, pin[2], pin[3]))
+            self.stack(net, "met1", "met3", centred(pins[bit], y, STACK, STACK))
+            if stacks_needed(pins[bit], plates[bit], net) == 2:
+                self.add("met3", (min(pins[bit], plates[bit]) - TRACK // 2, y - TRACK // 2,
+                                  max(pins[bit], plates[bit]) + TRACK // 2, y + TRACK // 2))
+                self.stack(net, "met2", "met3", centred(plates[bit], y, STACK, STACK))
+            plate = self.slice_pin(bit, "PLATE")
+            self.add("met2", (plate[0], plate[1], plate[2], y))
+
+    def draw_bank(self):
+        for bit in self.bits:
+            slice_cell = self.slices[bit]
+            nets = {port: port for port in slice_cell.ports}
+            nets.update({"PLATE": f"B{bit}", "DP": f"DP[{bit}]", "DN": f"DN[{bit}]"})
+            self.cell.merge(slice_cell, *self.offsets[bit], nets, f"XS{bit}")
+
+        # rails under the slices, SAMP nearest; VREF and VIN cross the sampled slices
+        # at the height of their source buses' vias
+        samp = self.bank_bottom - SPACE - TRACK // 2
+        rails = {"SAMP": samp, "VDD": samp - TRACK - SPACE}
+        taps = [(net, bit, *self.bus_tap(bit, net)) for bit in self.bits for net in ("VREF", "VIN")
+                if net in self.slices[bit].ports]
+        for net in ("VREF", "VIN"):
+            heights = {y for name, bit, _, y, _ in taps if name == net and bit in plan.SAMPLED_BITS}
+            if len(heights) != 1:
+                raise RouteError(f"the sampled slices' {net} buses stand at {len(heights)} heights, not one")
+            rails[net] = heights.pop()
+
+        reach = {}
+        for net, bit, x, y, landing in taps:
+            cut(self.cell, "via", x, y)
+            self.add("met2", (*landing[:3], max(landing[3], rails[net] + SQUARE2 // 2)))
+            cut(self.cell, "via2", x, rails[net])
+            reach[net] = max(reach.get(net, x), x)
+
+        for bit in self.bits:
+            ports = self.slices[bit].ports
+            for net in ("DP", "DN"):
+                rect = self.slice_pin(bit, net)
+                self.down[f"{net}[{bit}]"] = (rect[0], rect[2], rect[3])
+            if "SAMP" in ports:
+                rect = self.slice_pin(bit, "SAMP")
+                x = middle(rect[0], rect[2])
+                self.add("met2", (rect[0], rails["SAMP"] - SQUARE2 // 2, rect[2], rect[3]))
+                cut(self.cell, "via2", x, rails["SAMP"])
+                reach["SAMP"] = max(reach.get("SAMP", x), x)
+
+            strap = self.slice_pin(bit, "VDD")
+            x = middle(strap[0], strap[2])
+            self.add("met1", (strap[0], rails["VDD"] - SQUARE2 // 2, strap[2], strap[3]))
+            self.add("met2", centred(x, rails["VDD"], COLUMN, SQUARE2))
+            cut(self.cell, "via", x, rails["VDD"])
+            cut(self.cell, "via2", x, rails["VDD"])
+            reach["VDD"] = max(reach.get("VDD", x), x)
+
+        for net, y in rails.items():
+            self.left[net] = ("met3", y - TRACK // 2, y + TRACK // 2, reach[net] + STACK // 2)
+
+        slices = [moved(self.slices[bit].bbox(), *self.offsets[bit]) for bit in self.bits]
+        lowest = rails["VDD"] - TRACK // 2
+        outer = self.ring(union(*slices, (slices[0][0], lowest, slices[0][0], lowest)))
+        for bit in self.bits:
+            strap = self.slice_pin(bit, "VSS")
+            self.add("met1", (strap[0], outer[1] + RING_WIDTH // 2, strap[2], strap[3]))
+        self.bank_ring = outer
+
+    def bus_tap(self, bit, net):
+        """A via on a strip of the slice's net bus, and a met2 landing for a via2 that clears the slice.
+
+        An inner strip is taken first, where the bus encloses the via on both sides.
+        """
+        slice_cell = self.slices[bit]
+        bus = pin_of(slice_cell, net)
+        strips = rising_strips(slice_cell, bus)
+        dx, dy = self.offsets[bit]
+        for x0, _, x1, _ in sorted(reversed(strips), key=lambda strip: strip[2] == bus[2]):
+            x, y = middle(x0, x1), bus[1] + rule("via.5a") + rule("via.1a") // 2
+            landing = centred(x, y, SQUARE2, SQUARE2)
+            if clear_of(slice_cell, "met2", landing, rule("m2.2")):
+                return x + dx, y + dy, moved(landing, dx, dy)
+        raise RouteError(f"no strip of {slice_cell.name}'s {net} bus has room for a via to met3")
+
+    # the block's ring and ports
+
+    def draw_ring(self):
+        vss_pin = pin_of(self.array, "VSS", "met1")
+        content = self.outline
+        outer = self.ring(content)
+        self.ring_outer = outer
+
+        # the array's VSS and the bank's ring join the block's ring on met1
+        self.add("met1", (vss_pin[0], vss_pin[1] - COLUMN, outer[2] - RING_WIDTH // 2, vss_pin[1]))
+        bank = self.bank_ring
+        for x in (bank[0], bank[2] - RING_WIDTH):
+            self.add("met1", (x, outer[1] + RING_WIDTH // 2, x + RING_WIDTH, bank[1] + RING_WIDTH // 2))
+        self.cell.add_pin("VSS", "met1", outer[0], outer[1], outer[0] + RING_WIDTH, outer[3])
+
+        # TOP's grounded strip ends on the block ring's right side too
+        strip = self.top_strip
+        band_x = middle(outer[2] - RING_WIDTH, outer[2])
+        self.add("met3", (strip[2], strip[1], band_x + STACK // 2, strip[3]))
+        self.stack("VSS", "met1", "met3", (band_x - STACK // 2, strip[3] - STACK, band_x + STACK // 2, strip[3]))
+
+        # the reset ring's VSS route ends on a via on the block ring's right side
+        y0, y1, x0 = self.vss_route
+        band_x = middle(outer[2] - RING_WIDTH, outer[2])
+        self.add("met2", (x0, y0, band_x + COLUMN // 2, y1))
+        self.add("met1", (band_x - COLUMN // 2, y0, band_x + COLUMN // 2, y1))
+        cut(self.cell, "via", band_x, middle(y0, y1))
+
+        # every port leaves by the block's edge, which the ring's implant sets
+        edge = self.cell.bbox()
+        for port, (layer, y0, y1, x1) in self.left.items():
+            self.add(layer, (edge[0], y0, x1, y1))
+            self.cell.add_pin(port, layer, edge[0], y0, edge[0] + PIN, y1)
+        for port, (layer, y0, y1, x0) in self.right.items():
+            self.add(layer, (x0, y0, edge[2], y1))
+            self.cell.add_pin(port, layer, edge[2] - PIN, y0, edge[2], y1)
+        for port, (x0, x1, y1) in self.down.items():
+            self.add("met2", (x0, edge[1], x1, y1))
+            self.cell.add_pin(port, "met2", x0, edge[1], x1, edge[1] + PIN)
+        top = pin_of(self.array, "TOP", "met4")
+        self.add("met4", (top[0], top[1], top[2], edge[3]))
+        self.cell.add_pin("TOP", "met4", top[0], edge[3] - PIN, top[2], edge[3])
 
 
 def main(argv=None):
@@ -45,7 +443,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # draw all before writing any, so a rule error leaves nothing behind
-    drawn = cells(args.unit)
+    drawn = [*cells(args.unit), Block(args.unit).draw()]
     for cell in drawn:
         cell.write_gds(args.out / args.unit / "gds" / f"{cell.name}.gds")
     print(f"{args.unit}: wrote {len(drawn)} cells to {args.out / args.unit / 'gds'}")

@@ -1,4 +1,4 @@
-"""Extracted coupling of the capacitor array's nets and the bit weight errors it causes."""
+"""Extracted coupling of the CDAC's nets and the bit weight errors it causes."""
 
 import argparse
 import math
@@ -16,6 +16,13 @@ FEMTO = 1e15
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+
+# A bit's DP rises by VDD when its plate rises by VREF, and its DN and its VREF pfet's gate fall by VDD
+CONTROL = re.compile(r"(?:(DP)|DN)\[(\d+)\]|XS(\d+)[_/]DPB")
+
+# supply and reference at every corner of the block
+VDD, VREF = 1.8, 1.2
 
 
 class CouplingError(ValueError):
@@ -32,6 +39,30 @@ class Bit:
     capacitance: float
     to_top: float = 0.0
     to_mid: float = 0.0
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """A kit transistor: its instance path from the cell down and its four terminals."""
+
+    line: int
+    path: tuple
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    params: dict
+
+
+@dataclass(frozen=True)
+class Elements:
+    """Extracted capacitance (F) between every two nets, keyed by the frozenset of the pair,
+    the kit transistors, and the nets that a resistor ties to ground."""
+
+    couplings: dict
+    transistors: tuple
+    grounded: frozenset
 
 
 @dataclass(frozen=True)
@@ -60,10 +91,11 @@ def farads(number, name, word):
     return value
 
 
-def parasitics(text, cell):
-    """Extracted capacitance (F) between every two nets under cell, keyed by the pair."""
-    couplings = defaultdict(float)
-    for number, name, nets, model, _, words in spice.leaves(text, cell):
+def elements(text, cell):
+    """Every element under cell, flattened. Anything but a capacitor, a ground tie, a MIM or a
+    kit transistor raises."""
+    couplings, transistors, grounded = defaultdict(float), [], set()
+    for number, path, name, nets, model, params, words in spice.instances(text, cell):
         letter = name[0].lower()
         if letter == "c":
             if len(words) != 4:
@@ -75,17 +107,29 @@ def parasitics(text, cell):
             # Magic ties its substrate node to ground with resistors, which move no charge
             if len(nets) < 3 or "0" not in nets[:2]:
                 raise CouplingError(f"line {number}: resistor {name} is not a tie to ground (0)")
+            grounded.update(set(nets[:2]) - {"0"})
+        elif letter == "x" and model is not None and TRANSISTOR.fullmatch(model):
+            # its capacitance belongs to the device, so only its terminals are kept
+            if len(nets) != 4:
+                raise CouplingError(f"line {number}: transistor {name} has {len(nets)} terminals, not 4")
+            transistors.append(Transistor(number, (*path, name.upper()), model, *nets, params))
         elif letter == "x":
             if model != MIM:
                 raise CouplingError(f"line {number}: {name} is a {model}, which the coupling report can't weigh")
         else:
             raise CouplingError(f"line {number}: can't account for element {name}")
-    return dict(couplings)
+    return Elements(dict(couplings), tuple(transistors), frozenset(grounded))
 
 
-def read(text, cell):
+def read(text, cell, cap="nom"):
     """Active MIM units of cell as (capm, met3, F), and the extracted capacitance (F)
     between every two nets, keyed by the frozenset of the pair."""
+    units, found = read_elements(text, cell, cap)
+    return units, found.couplings
+
+
+def read_elements(text, cell, cap="nom"):
+    """Active MIM units of cell as (capm, met3, F) at a cap corner, and its Elements."""
     if not spice.statements(text):
         raise CouplingError("the netlist is empty")
     try:
@@ -94,9 +138,9 @@ def read(text, cell):
         raise CouplingError(str(error)) from None
     if not devices:
         raise CouplingError(f"{cell} holds no MIM capacitor")
-    units = [(capm, met3, mim_capacitance(w, l)[0]) for capm, met3, w, l in devices if capm != met3]
+    units = [(capm, met3, mim_capacitance(w, l, cap)[0]) for capm, met3, w, l in devices if capm != met3]
     try:
-        return units, parasitics(text, cell)
+        return units, elements(text, cell)
     except spice.NetlistError as error:
         raise CouplingError(str(error)) from None
 
@@ -104,16 +148,24 @@ def read(text, cell):
 # grouping
 
 def group(units, couplings, bits, mid="MID", top="TOP", lsb_units=plan.LSB_UNITS,
-          msb_units=plan.MSB_UNITS, cs_units=None):
+          msb_units=plan.MSB_UNITS, cs_units=None, controls=None):
     """Bits, Cs and the couplings of MID and TOP. bits maps each plate net to its bit,
-    0 for the least significant; bits below len(lsb_units) sit on MID, the rest on TOP."""
+    0 for the least significant; bits below len(lsb_units) sit on MID, the rest on TOP.
+
+    controls maps a net that moves with a bit's plate, such as its switch's gate, to the
+    bit and its step per volt of plate step. Its coupling joins the bit's, scaled by that step.
+    """
     mid, top = mid.upper(), top.upper()
     bits = {net.upper(): number for net, number in bits.items()}
+    controls = {net.upper(): role for net, role in (controls or {}).items()}
     low, count = len(lsb_units), len(lsb_units) + len(msb_units)
     if sorted(bits.values()) != list(range(count)):
         raise CouplingError(f"bits must number 0 to {count - 1} once each, not {sorted(bits.values())}")
-    if {mid, top} & set(bits):
+    if {mid, top} & (set(bits) | set(controls)):
         raise CouplingError(f"{mid} and {top} can't be bit nets")
+    for net, (number, _) in controls.items():
+        if net in bits or number not in range(count):
+            raise CouplingError(f"{net} can't move with bit {number}")
 
     groups, nodes, cs = defaultdict(list), {}, []
     for capm, met3, value in units:
@@ -142,8 +194,10 @@ def group(units, couplings, bits, mid="MID", top="TOP", lsb_units=plan.LSB_UNITS
         if nodes.get(net, node) != node or len(groups[net]) != units_wanted:
             raise CouplingError(f"bit {number} ({net}) has {len(groups[net])} units on {nodes.get(net, node)}, "
                                 f"not {units_wanted} on {node}")
-        found.append(Bit(net, len(groups[net]), node == top, sum(groups[net]),
-                         couplings.get(frozenset((net, top)), 0.0), couplings.get(frozenset((net, mid)), 0.0)))
+        moving = [(net, 1.0)] + [(other, step) for other, (owner, step) in controls.items() if owner == number]
+        to_top = sum(step * couplings.get(frozenset((other, top)), 0.0) for other, step in moving)
+        to_mid = sum(step * couplings.get(frozenset((other, mid)), 0.0) for other, step in moving)
+        found.append(Bit(net, len(groups[net]), node == top, sum(groups[net]), to_top, to_mid))
 
     # node totals, MIM and extracted
     totals = defaultdict(float, couplings)
@@ -158,17 +212,30 @@ def group(units, couplings, bits, mid="MID", top="TOP", lsb_units=plan.LSB_UNITS
     return Report(tuple(found), sum(cs), couplings.get(frozenset((mid, top)), 0.0), reach)
 
 
-def report(text, cell, bits, **options):
-    return group(*read(text, cell), bits, **options)
+def control_nets(nets, vdd=VDD, vref=VREF):
+    """The nets that switch with a bit, as net: (bit, step per volt of plate step)."""
+    found = {}
+    for net in nets:
+        match = CONTROL.fullmatch(net)
+        if match:
+            found[net] = (int(match.group(2) or match.group(3)), (vdd if match.group(1) else -vdd) / vref)
+    return found
+
+
+def report(text, cell, bits, vdd=VDD, vref=VREF, **options):
+    units, couplings = read(text, cell)
+    nets = {net for pair in couplings for net in pair}
+    return group(units, couplings, bits, controls=control_nets(nets, vdd, vref), **options)
 
 
 # weights
 
-def weights(bits, cs, cs_extra=0.0):
-    """Step of TOP (V) for a 1 V step on each bit's plates, MID and TOP floating."""
+def weights(bits, cs, cs_extra=0.0, held_top=0.0, held_mid=0.0):
+    """Step of TOP (V) for a 1 V step on each bit's plates, MID and TOP floating.
+    held_top and held_mid are the nodes' capacitance to nets that hold still."""
     split = cs + cs_extra
-    total_top = sum(bit.capacitance for bit in bits if bit.on_top) + sum(bit.to_top for bit in bits) + split
-    total_mid = sum(bit.capacitance for bit in bits if not bit.on_top) + sum(bit.to_mid for bit in bits) + split
+    total_top = sum(bit.capacitance + bit.to_top if bit.on_top else bit.to_top for bit in bits) + split + held_top
+    total_mid = sum(bit.to_mid if bit.on_top else bit.capacitance + bit.to_mid for bit in bits) + split + held_mid
     determinant = total_top * total_mid - split ** 2
 
     found = []
@@ -196,6 +263,19 @@ def worst(errors):
 
 # command line
 
+def table(result):
+    """Lines of the coupling report: each bit, each node's capacitance by net, and the Cs error."""
+    lines = [f"{'bit':>3}  {'net':<10} {'units':>5} {'to TOP fF':>10} {'to MID fF':>10} {'error LSB':>10}"]
+    for number, (entry, error) in enumerate(zip(result.bits, result.errors)):
+        lines.append(f"{number:>3}  {entry.net:<10} {entry.units:>5} {entry.to_top * FEMTO:>10.3f} "
+                     f"{entry.to_mid * FEMTO:>10.3f} {error:>+10.4f}")
+    for node, nets in result.nodes.items():
+        for net, capacitance in sorted(nets.items()):
+            lines.append(f"{node} to {net}: {capacitance * FEMTO:.3f} fF")
+    lines.append(f"extra MID to TOP: {result.cs_extra * FEMTO:.3f} fF")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path)
@@ -213,18 +293,10 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"coupling report failed: {error}", file=sys.stderr)
         return 2
-    errors = result.errors
-    value, bit = worst(errors)
+    value, bit = result.worst
 
     print(f"{args.cell} read from {args.netlist}")
-    print(f"{'bit':>3}  {'net':<10} {'units':>5} {'to TOP fF':>10} {'to MID fF':>10} {'error LSB':>10}")
-    for number, (entry, error) in enumerate(zip(result.bits, errors)):
-        print(f"{number:>3}  {entry.net:<10} {entry.units:>5} {entry.to_top * FEMTO:>10.3f} "
-              f"{entry.to_mid * FEMTO:>10.3f} {error:>+10.4f}")
-    for node, nets in result.nodes.items():
-        for net, capacitance in sorted(nets.items()):
-            print(f"{node} to {net}: {capacitance * FEMTO:.3f} fF")
-    print(f"extra MID to TOP: {result.cs_extra * FEMTO:.3f} fF")
+    print("\n".join(table(result)))
     print(f"worst_weight_error_lsb = {value:.6e}")
 
     if value > args.limit:

@@ -123,6 +123,8 @@ SLICE_CELLS = (7, 0)
 # fingers share one drain. TOP's nfets carry the plates' charging current while
 # SAMP is high, so they are sized with the sampling time.
 RESET = {"u6": (4.0, 1.0), "u8": (4.0, 1.0)}
+# between TOP's row and MID's, in um; the block's grounded met4 line runs over it
+RESET_GAP = 1.0
 
 
 def bit_units(bit):

@@ -58,6 +58,13 @@ def subcircuits(text):
 def leaves(text, cell):
     """Every element under cell that is not one of the netlist's own subcircuits, flattened,
     as (line number, name, nets, model or None, params, words), nets named from cell's ports."""
+    return [(number, name, nets, model, params, words)
+            for number, _, name, nets, model, params, words in instances(text, cell)]
+
+
+def instances(text, cell):
+    """The leaves of cell as in leaves, each with the instance names above it (a tuple) after
+    its line number. Node 0 is ground at every level, as in SPICE."""
     cells = subcircuits(text)
     if cell.lower() not in cells:
         raise NetlistError(f"the netlist holds no subcircuit {cell}")
@@ -76,18 +83,19 @@ def leaves(text, cell):
                 if len(terminals) < 2:
                     raise NetlistError(f"line {number}: instance {words[0]} names no subcircuit")
                 model, terminals = terminals[-1].lower(), terminals[:-1]
-            mapped = [nets.get(pin.upper(), path + pin.upper()) for pin in terminals]
+            prefix = "".join(f"{above}/" for above in path)
+            mapped = ["0" if pin == "0" else nets.get(pin.upper(), prefix + pin.upper()) for pin in terminals]
             if model in cells:
                 single(number, words[0], params)
                 inner = cells[model][0]
                 if len(inner) != len(mapped):
                     raise NetlistError(f"line {number}: {words[0]} gives {len(mapped)} nets to {model}, "
                                        f"which has {len(inner)} ports")
-                walk(model, dict(zip(inner, mapped)), f"{path}{words[0].upper()}/")
+                walk(model, dict(zip(inner, mapped)), (*path, words[0].upper()))
             else:
-                found.append((number, words[0], mapped, model, params, words))
+                found.append((number, path, words[0], mapped, model, params, words))
 
-    walk(cell.lower(), {port: port for port in cells[cell.lower()][0]}, "")
+    walk(cell.lower(), {port: port for port in cells[cell.lower()][0]}, ())
     return found
 
 

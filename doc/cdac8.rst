@@ -4,8 +4,8 @@ The CDAC block cdac8
 ``cdac8`` is the 8-bit single-ended DAC of the SAR converter, split 4+4 with a
 one-unit split capacitor Cs. Its schematic is written for both unit sizes
 (``netlist/cdac8_u6.spice`` and ``netlist/cdac8_u8.spice``, by ``make netlist``), and
-its switch slices and reset are signed-off tiles. The block's layout is not drawn
-yet, so every figure on this page comes from the schematic.
+its switch slices and reset are signed-off tiles. ``cdac/build.py`` draws its layout
+from the same tiles, placed unchanged, and adds only the routing and the guard rings.
 
 Ports
 -----
@@ -109,6 +109,119 @@ carries a single drain junction. TOP's nfets carry the plates' charging current
 while SAMP is high, in series with the VIN switches, and the sampling bench sized
 them. With 1 um on TOP the sampling error was 0.71 LSB on u6 and 1.45 LSB on u8, and
 with 4 um it is 0.13 and 0.09 LSB (below).
+
+Layout
+------
+
+The array sits at the top of the block. Below it come the reset, under MID's exit
+from the array, then one met3 track per bit for the bottom plates, and the switch
+bank with one slice per bit from bit 0 on the left to bit 7 on the right. The whole
+block sits in a p-tap guard ring on VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - u6 (um)
+     - u8 (um)
+   * - Block, ring included
+     - 67.7 x 99.2
+     - 83.6 x 116.9
+   * - Array
+     - 64.9 x 65.0
+     - 80.9 x 81.0
+   * - Switch bank in its ring
+     - 64.9 x 19.1
+     - 64.9 x 20.8
+   * - Reset in its ring
+     - 8.9 x 4.8
+     - 8.9 x 4.8
+
+Each bottom plate leaves the array on its met1 pin, drops to its met3 track, runs
+along it and comes down on met2 into the PLATE pin at the top of its slice, through
+via2 at each end. Where a slice stands under its pin (bit 1), the met2 column enters
+the pin's via stack directly. A landing at a pin holds met2, so a bit whose met2
+column passes within 0.55 um of another bit's pin takes the lower track;
+``build.track_order`` sorts the tracks by that rule.
+
+MID runs straight down on met4 from the spine where it leaves the array to a via
+stack on the reset's single MID drain. The reset is placed mirrored, so that MID's
+device stands nearest the spine and TOP's eight fingers follow 1 um to its right.
+TOP leaves by the array's right spine, which is carried down its channel past the
+dummy column, and runs on met4 at the height of its landing to a stack at the far
+end of the reset's TOP drains. A grounded met3 strip under that run keeps TOP off
+the bottom-plate pins of bits 3 to 7 that it crosses, because a bare crossing of
+met4 over a met1 pin holds about 0.04 fF, which on bit 3 is 0.008 LSB. A grounded
+met4 line stands between MID and TOP over the gap between the reset's rows, from the
+bottom of the reset's ring to the array's edge. No route that the block adds runs
+over or under a unit plate, which ``tests/test_block.py`` checks, so every unit keeps
+the top-plate metal that the array gave it and Cs keeps its VSS plate beneath.
+
+The VREF and VIN buses of the slices reach met3 rails that cross the bank at the
+height of the sampled slices' buses. On the LSB-side slices, which are shorter, the
+VREF via stands on a strip of the bus and a met2 column rises to the rail. SAMP and
+VDD run on met3 rails under the slices. VSS straps run down to the bank's ring.
+
+Three p-tap rings, all on VSS and 0.65 um wide, hold the substrate: one round the
+reset, one round the switch bank, and the block's ring round everything. They are
+joined on met1, met2 and met3, and the array's dummies and shields reach the block's
+ring on met1. The bank's pfets stand in the same ring as its nfets, each device with its
+own tap strip. An n-well ring round the pfets alone is not drawn. Every transmission
+gate and inverter places its nfet and pfet side by side at the least spacing,
+joined by met1 buses and, in the inverter, one poly gate, so a ring between them
+needs those tiles redrawn with a gap. ``signoff/pending`` holds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+   * - TOP
+     - met4
+     - top
+   * - DP[7:0], DN[7:0]
+     - met2
+     - bottom, under each slice
+   * - VREF, VIN, SAMP, VDD
+     - met3
+     - left
+   * - VCM, RST
+     - met2
+     - right
+   * - VSS
+     - met1
+     - the ring's left side
+
+Area
+----
+
+``signoff run`` reads cdac8.area_um2 from the bounding box. The runs of this
+landing give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Area (um2)
+     - u6
+     - u8
+   * - Array (cc_array)
+     - 4,222
+     - 6,557
+   * - Block, ring included
+     - 6,711
+     - 9,779
+   * - Plan's budget for the block
+     - 9,000
+     - 13,000
+   * - Limit, stretch
+     - 30,000, 15,000
+     - 30,000, 15,000
+
+Both sizes meet the stretch row. The array is 3% over the plan's 4,100 and 6,400 um2,
+because each site carries the routing channel of its rows. The bank and reset take
+the rest, well inside the plan's 3,000 and 4,500 um2 for the switches and drivers.
+About 12.4 um between the array and the bank holds the reset and the eight tracks.
 
 Switch settling against a hand calculation
 ------------------------------------------
@@ -349,6 +462,37 @@ measures from the 50% point of the rising DP edge to the last time TOP is more t
 after the hand-off to the MSB trial with the same sequence after 1 us of sampling,
 so the injection of the opening switches cancels. Its worst input is 1.0 V, where
 both devices of the VIN gate are weakest.
+
+Figures on the extracted layout
+-------------------------------
+
+``signoff run signoff/cdac.toml`` (and ``-D unit=u8``) on 2026-12-25 simulates the
+same benches on the netlist that Magic extracts from the block, with wiring
+capacitance, at ss -40 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - u6
+     - u8
+     - Limit
+   * - msb_settle_ns
+     - 5.56
+     - 6.27
+     - 20
+   * - carry_settle_ns
+     - 6.31
+     - 7.01
+     -
+   * - sampling_error_lsb
+     - 0.212
+     - 0.131
+     - 0.5
+
+The wiring adds 0.8 to 0.95 ns to every settling time, 17 to 21%, and the MSB step
+still settles in under a third of its row. The sampling error grows from 0.134 to
+0.212 LSB on u6 and from 0.095 to 0.131 LSB on u8, well inside its 0.5 LSB.
 
 The hand-off to the MSB trial
 -----------------------------

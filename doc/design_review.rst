@@ -30,7 +30,15 @@ Plan review
      - high
      - The short code set reads the first and last 17 codes (0 to 16 and 239 to 255)
        besides the carries.
-     - not built yet (the vxx bench, its code-set test and the 4C fault)
+     - ``tests/test_review_r1.py`` draws one bit 2 unit as a dummy
+       (``tests/faults/lsb_4c.patch``), extracts the array and maps every code
+       through the charge model. The first 49 codes show INL 0.130 LSB and DNL
+       0.067 LSB, while the 74 codes of the plan show INL -0.80 LSB at code 4 and a
+       step of -1.00 LSB from 3 to 4. The largest \|DNL\| under the fault is +1.13
+       LSB, at step 7 to 8. The code sets and their INL and DNL are in
+       ``cdac/codes.py`` with their tests. The lsb_4c fault fails lvs of cdac8 in
+       both signoff runs. The vxx bench that judges the inl and dnl rows is not
+       built yet.
    * - R2
      - With every bottom plate sampling and VCM = 0.9 V, MID swings from -0.26 V to
        1.96 V in a conversion, and the reset nfet leaks about 12 nA per um at ff 85 C.

@@ -47,7 +47,8 @@ def test_rule_error_writes_nothing(tmp_path, monkeypatch):
 
 def test_build_writes_each_cell(tmp_path):
     build.main(["u8", "--out", str(tmp_path)])
-    assert sorted(path.stem for path in (tmp_path / "u8" / "gds").glob("*.gds")) == sorted(plan.cell_names("u8"))
+    assert sorted(path.stem for path in (tmp_path / "u8" / "gds").glob("*.gds")) == \
+        sorted([*plan.cell_names("u8"), "cdac8"])
 
 
 # the block's placement map

@@ -54,7 +54,8 @@ class Cell:
         """Copies other's shapes moved by (dx, dy), and its devices renamed.
 
         nets maps other's ports to nets of this cell, and prefix goes before each
-        device name. Other's pins are not copied.
+        device name and, with a slash, before each of other's inner nets. Other's pins
+        are not copied.
         """
         missing = [port for port in other.ports if port not in nets]
         if missing:
@@ -62,8 +63,18 @@ class Cell:
         for layer, x0, y0, x1, y1 in other.shapes:
             self.add(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
         for device in other.devices:
-            self.devices.append(Device(prefix + device.name, tuple(nets.get(net, net) for net in device.nets),
-                                       device.model, device.params))
+            mapped = tuple(nets[net] if net in nets else f"{prefix}/{net}" for net in device.nets)
+            self.devices.append(Device(prefix + device.name, mapped, device.model, device.params))
+
+    def mirrored(self):
+        """A copy reflected in the y axis, pins and devices kept."""
+        copy = Cell(self.name, self.ports, list(self.devices))
+        for layer, x0, y0, x1, y1 in self.shapes:
+            copy.add(layer, -x1, y0, -x0, y1)
+        for pin in self.pins:
+            x0, y0, x1, y1 = pin.rect
+            copy.add_pin(pin.net, pin.layer, -x1, y0, -x0, y1)
+        return copy
 
     def bbox(self, layer=None):
         """Bounding box of every shape, or of one layer's; None if the layer has no shape."""

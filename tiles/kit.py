@@ -105,6 +105,7 @@ RULES = _rules(
     ("capm.8", 140, "via2 spacing to capm (Magic's 0.1 um from a via2 grown by 0.04 um)"),
     ("capm.11", 1340, "capm to unrelated met3 (Magic)"),
     ("difftap.2", 420, "transistor width (the first model bin of nfet_01v8 and pfet_01v8)"),
+    ("difftap.3", 270, "diff spacing"),
     ("difftap.8", 180, "nwell enclosure of p+ diff"),
     ("difftap.9", 340, "n+ diff spacing to nwell"),
     ("difftap.10", 180, "nwell enclosure of n+ tap"),

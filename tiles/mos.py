@@ -441,31 +441,41 @@ def inverter(wn, wp, l, name=None):
     return cell
 
 
-def reset(w_top, w_mid, l, name=None):
-    """nfets from TOP and from MID to VCM, gates on RST, in one row of fingers of w_mid/2.
+def reset(w_top, w_mid, l, gap=1.0, name=None):
+    """nfets from TOP and from MID to VCM, gates on RST, in fingers of w_mid/2.
 
-    The row carries VCM, TOP, VCM, ..., TOP, VCM, MID, VCM, so every drain is a
-    single diffusion between two gates. MID has one drain, the least junction
-    capacitance that a transistor on it can bring, and TOP as many as its width needs.
+    TOP's row carries VCM, TOP, VCM, ..., TOP, VCM, and MID's row, gap um to its
+    right, VCM, MID, VCM. MID thus has one drain, the least junction capacitance that
+    a transistor on it can bring, and the gap keeps TOP's drains off it. The rows
+    share the gate bar, the VCM bus and the tap.
     """
     length = gate_length(l)
     finger = finger_width(w_mid, 2)
+    space = to_nm("gap", gap)
+    if space < rule("difftap.3"):
+        raise RuleError("difftap.3", f"a gap of {gap} um between the rows is under {um(rule('difftap.3'))} um")
     top_fingers = to_nm("w_top", w_top) / finger
     if top_fingers != int(top_fingers) or top_fingers < 2 or top_fingers % 2:
         raise ValueError(f"w_top = {w_top} um is no even number of fingers of {um(finger)} um")
     pairs = int(top_fingers) // 2
     cell = Cell(name or f"reset_t{w_top:g}_m{w_mid:g}_l{l:g}".replace(".", "p"), ("TOP", "MID", "VCM", "RST", "VSS"))
 
-    regions = ("VCM",) + ("TOP", "VCM") * pairs + ("MID", "VCM")
-    row = Row("nfet", 0, DIFF_Y, finger, length, regions, ("RST",) * (2 * pairs + 2))
-    row.draw(cell)
-    pad = row.bar(cell, range(len(row.gates)), row.top + BAR_GAP, "left", "RST")
+    top_row = Row("nfet", 0, DIFF_Y, finger, length, ("VCM",) + ("TOP", "VCM") * pairs, ("RST",) * (2 * pairs))
+    mid_row = Row("nfet", top_row.x1 + space, DIFF_Y, finger, length, ("VCM", "MID", "VCM"), ("RST",) * 2)
+    top_row.draw(cell)
+    mid_row.draw(cell)
+    bar_y = top_row.top + BAR_GAP
+    span = (top_row.gate_left(0), mid_row.gate_left(1) + length)
+    pad = top_row.bar(cell, range(len(top_row.gates)), bar_y, "left", "RST", span)
+    for index in range(len(mid_row.gates)):
+        cell.add("poly", mid_row.gate_left(index), mid_row.top, mid_row.gate_left(index) + length, bar_y)
 
-    bus(cell, row.strips("VCM"), SOURCE_BUS_Y, SOURCE_BUS_Y + BUS, "VCM", (SOURCE_BUS_Y, DIFF_Y))
+    bus(cell, top_row.strips("VCM") + mid_row.strips("VCM"), SOURCE_BUS_Y, SOURCE_BUS_Y + BUS, "VCM",
+        (SOURCE_BUS_Y, DIFF_Y))
     drain_y = pad[3] + rule("m1.2")
-    for net in ("TOP", "MID"):
+    for row, net in ((top_row, "TOP"), (mid_row, "MID")):
         bus(cell, row.strips(net), drain_y, drain_y + BUS, net, (row.y0, drain_y + BUS))
-    tap(cell, "nfet", pad[0], row.x1, 0, "VSS")
+    tap(cell, "nfet", pad[0], mid_row.x1, 0, "VSS")
 
     cell.devices += finger_devices("XT", ("TOP", "RST", "VCM", "VSS"), "nfet", finger, l, 2 * pairs)
     cell.devices += finger_devices("XM", ("MID", "RST", "VCM", "VSS"), "nfet", finger, l, 2)

@@ -49,9 +49,12 @@ VREF switches are sized.
 ring is closed in tap, li1 and met1 (`python -m tiles.checks ring GDS CELL`).
 
 The block `cdac8` has its schematic at both unit sizes (`netlist/cdac8_u6.spice`,
-`netlist/cdac8_u8.spice`), with a switch slice per bit and the reset drawn as tiles.
-`doc/cdac8.rst` gives its switch sizes, the settle, sampling and hand-off figures of
-the schematic and the rules it is driven by. Its layout is not drawn yet.
+`netlist/cdac8_u8.spice`) and its layout, which `cdac/build.py` assembles from the
+array, a switch slice per bit and the reset, placed unchanged, with the routing and
+three p-tap guard rings added. `signoff run` signs it off at both sizes in drc, lvs
+and pex, and simulates the settle, sampling and model benches on its extracted
+netlist. `doc/cdac8.rst` gives its floorplan, area, switch sizes, the figures of the
+schematic and of the extracted layout, and the rules it is driven by.
 `signoff/pending` lists every row and part of the specification that is still open.
 
 ## Set-up
