@@ -134,16 +134,10 @@ def track_order(pins, plates):
     return order
 
 
-def stacks_needed(pin, plate, net):
-    """1 where the plate's column fits in the pin's stack, 2 where it needs a track and its own stack."""
-    offset = abs(pin - plate)
-    if offset <= (STACK - COLUMN) // 2:
-        return 1
-    if offset < STACK + rule("via2.2"):
-        raise RouteError(f"{net}'s slice stands {um(offset)} um off its pin, too far for one stack "
-                         f"and too near for two")
-    return 2
-
+def stacks_needed(pin, plate):
+    """1 where the plate's column can join the pin's stack on met2, 2 where it needs a
+    met3 track and its own stack, because a second stack would stand within via2.2."""
+    return 1 if abs(pin - plate) < STACK + rule("via2.2") else 2
 
 class Block:
     """cdac8 of one unit variant: the array, the reset below its MID exit, the bottom-plate
@@ -277,12 +271,15 @@ class Block:
     # switch bank
 
     def place_bank(self):
-        """Slices left to right from bit 0, bottoms level, the bank ring's left side under the array's."""
+        """Slices left to right from bit 0, bottoms level, the bank centred under the array."""
         self.offsets = {}
-        x = self.array.bbox()[0] + RING_MARGIN
+        widths = [self.slices[bit].bbox()[2] - self.slices[bit].bbox()[0] for bit in self.bits]
+        bank_width = sum(widths) + (len(widths) - 1) * SLICE_GAP
+        array_x0, _, array_x1, _ = self.array.bbox()
+        x = array_x0 + half_on_grid(array_x1 - array_x0 - bank_width)
         heights = [self.slices[bit].bbox()[3] - self.slices[bit].bbox()[1] for bit in self.bits]
         tracks_y1 = self.reset_ring[1] - SPACE
-        bank_top = tracks_y1 - len(self.bits) * TRACK_PITCH - SPACE - RING_MARGIN
+        bank_top = tracks_y1 - len(self.bits) * TRACK_PITCH - SPACE
         self.tracks_y1 = tracks_y1
         bottom = bank_top - max(heights)
         for bit in self.bits:
@@ -312,10 +309,13 @@ class Block:
             pin = pin_of(self.array, net, "met1")
             self.add("met1", (pin[0], y - STACK // 2, pin[2], pin[3]))
             self.stack(net, "met1", "met3", centred(pins[bit], y, STACK, STACK))
-            if stacks_needed(pins[bit], plates[bit], net) == 2:
+            if stacks_needed(pins[bit], plates[bit]) == 2:
                 self.add("met3", (min(pins[bit], plates[bit]) - TRACK // 2, y - TRACK // 2,
                                   max(pins[bit], plates[bit]) + TRACK // 2, y + TRACK // 2))
                 self.stack(net, "met2", "met3", centred(plates[bit], y, STACK, STACK))
+            else:
+                self.add("met2", (min(pins[bit], plates[bit]) - COLUMN // 2, y - STACK // 2,
+                                  max(pins[bit], plates[bit]) + COLUMN // 2, y + STACK // 2))
             plate = self.slice_pin(bit, "PLATE")
             self.add("met2", (plate[0], plate[1], plate[2], y))
 
@@ -357,9 +357,10 @@ class Block:
                 cut(self.cell, "via2", x, rails["SAMP"])
                 reach["SAMP"] = max(reach.get("SAMP", x), x)
 
-            strap = self.slice_pin(bit, "VDD")
-            x = middle(strap[0], strap[2])
-            self.add("met1", (strap[0], rails["VDD"] - SQUARE2 // 2, strap[2], strap[3]))
+            band = self.slice_pin(bit, "VDD")
+            x = middle(band[0], band[2])
+            self.add("met1", (band[0], rails["VDD"], band[2], band[3]))
+            self.add("met1", centred(x, rails["VDD"], COLUMN, SQUARE2))
             self.add("met2", centred(x, rails["VDD"], COLUMN, SQUARE2))
             cut(self.cell, "via", x, rails["VDD"])
             cut(self.cell, "via2", x, rails["VDD"])
@@ -370,11 +371,7 @@ class Block:
 
         slices = [moved(self.slices[bit].bbox(), *self.offsets[bit]) for bit in self.bits]
         lowest = rails["VDD"] - TRACK // 2
-        outer = self.ring(union(*slices, (slices[0][0], lowest, slices[0][0], lowest)))
-        for bit in self.bits:
-            strap = self.slice_pin(bit, "VSS")
-            self.add("met1", (strap[0], outer[1] + RING_WIDTH // 2, strap[2], strap[3]))
-        self.bank_ring = outer
+        self.outline = union(self.outline, *slices, (slices[0][0], lowest, slices[0][0], lowest))
 
     def bus_tap(self, bit, net):
         """A via on a strip of the slice's net bus, and a met2 landing for a via2 that clears the slice.
@@ -400,11 +397,11 @@ class Block:
         outer = self.ring(content)
         self.ring_outer = outer
 
-        # the array's VSS and the bank's ring join the block's ring on met1
+        # the array's VSS and each slice's p-tap ring join the block's ring on met1
         self.add("met1", (vss_pin[0], vss_pin[1] - COLUMN, outer[2] - RING_WIDTH // 2, vss_pin[1]))
-        bank = self.bank_ring
-        for x in (bank[0], bank[2] - RING_WIDTH):
-            self.add("met1", (x, outer[1] + RING_WIDTH // 2, x + RING_WIDTH, bank[1] + RING_WIDTH // 2))
+        for bit in self.bits:
+            band = self.slice_pin(bit, "VSS")
+            self.add("met1", (band[0], outer[1] + RING_WIDTH // 2, band[2], band[3]))
         self.cell.add_pin("VSS", "met1", outer[0], outer[1], outer[0] + RING_WIDTH, outer[3])
 
         # TOP's grounded strip ends on the block ring's right side too

@@ -115,8 +115,8 @@ Layout
 
 The array sits at the top of the block. Below it come the reset, under MID's exit
 from the array, then one met3 track per bit for the bottom plates, and the switch
-bank with one slice per bit from bit 0 on the left to bit 7 on the right. The whole
-block sits in a p-tap guard ring on VSS.
+bank with one slice per bit from bit 0 on the left to bit 7 on the right, centred
+under the array. The whole block sits in a p-tap guard ring on VSS.
 
 .. list-table::
    :header-rows: 1
@@ -125,14 +125,14 @@ block sits in a p-tap guard ring on VSS.
      - u6 (um)
      - u8 (um)
    * - Block, ring included
-     - 67.7 x 99.2
-     - 83.6 x 116.9
+     - 86.4 x 97.4
+     - 86.4 x 115.2
    * - Array
      - 64.9 x 65.0
      - 80.9 x 81.0
-   * - Switch bank in its ring
-     - 64.9 x 19.1
-     - 64.9 x 20.8
+   * - Switch bank, slices 7.6 to 14.3 um wide
+     - 83.8 x 15.7
+     - 83.8 x 17.4
    * - Reset in its ring
      - 8.9 x 4.8
      - 8.9 x 4.8
@@ -160,16 +160,20 @@ the top-plate metal that the array gave it and Cs keeps its VSS plate beneath.
 The VREF and VIN buses of the slices reach met3 rails that cross the bank at the
 height of the sampled slices' buses. On the LSB-side slices, which are shorter, the
 VREF via stands on a strip of the bus and a met2 column rises to the rail. SAMP and
-VDD run on met3 rails under the slices. VSS straps run down to the bank's ring.
+VDD run on met3 rails under the slices.
 
-Three p-tap rings, all on VSS and 0.65 um wide, hold the substrate: one round the
-reset, one round the switch bank, and the block's ring round everything. They are
-joined on met1, met2 and met3, and the array's dummies and shields reach the block's
-ring on met1. The bank's pfets stand in the same ring as its nfets, each device with its
-own tap strip. An n-well ring round the pfets alone is not drawn. Every transmission
-gate and inverter places its nfet and pfet side by side at the least spacing,
-joined by met1 buses and, in the inverter, one poly gate, so a ring between them
-needs those tiles redrawn with a gap. ``signoff/pending`` holds it.
+Every slice holds its nfets in a p-tap ring on VSS and its pfets in an n-well ring on
+VDD, each 0.29 um wide. The transmission gates and inverters are drawn with their
+nfet and pfet far enough apart for the two rings to pass between them, and only the
+met1 buses of each part cross there. The inverter then has a poly gate on each
+device, joined on met1. The side of each ring that faces the other carries tap and
+li1 only, so that the buses can cross it, and the outer sides carry met1 as the
+slice's VSS and VDD. The slices come out 2 to 2.6 um wider than with the least
+spacing, so the bank is 84 um wide and overhangs the u6 array by 9.5 um on each side.
+
+The reset stands in a p-tap ring of its own, and the block's ring, 0.65 um wide,
+holds everything. The rings are joined on met1, met2 and met3, the slices' VSS sides
+run down to the block's ring, and the array's dummies and shields reach it on met1.
 
 .. list-table::
    :header-rows: 1
@@ -209,8 +213,8 @@ landing give:
      - 4,222
      - 6,557
    * - Block, ring included
-     - 6,711
-     - 9,779
+     - 8,418
+     - 9,952
    * - Plan's budget for the block
      - 9,000
      - 13,000
@@ -218,9 +222,11 @@ landing give:
      - 30,000, 15,000
      - 30,000, 15,000
 
-Both sizes meet the stretch row. The array is 3% over the plan's 4,100 and 6,400 um2,
-because each site carries the routing channel of its rows. The bank and reset take
-the rest, well inside the plan's 3,000 and 4,500 um2 for the switches and drivers.
+Both sizes meet the plan's budget and the stretch row. The array is 3% over the
+plan's 4,100 and 6,400 um2, because each site carries the routing channel of its
+rows. On u6 the bank is wider than the array, and the block's ring takes the bank's
+width. The guard rings of the slices cost 1,710 um2 there: the same block with the
+slices at the least spacing in one p-tap ring round the bank measured 6,711 um2.
 About 12.4 um between the array and the bank holds the reset and the eight tracks.
 
 Switch settling against a hand calculation
@@ -478,21 +484,68 @@ capacitance, at ss -40 C:
      - u8
      - Limit
    * - msb_settle_ns
-     - 5.56
+     - 5.58
      - 6.27
      - 20
    * - carry_settle_ns
-     - 6.31
+     - 6.33
      - 7.01
      -
    * - sampling_error_lsb
-     - 0.212
+     - 0.214
      - 0.131
      - 0.5
 
-The wiring adds 0.8 to 0.95 ns to every settling time, 17 to 21%, and the MSB step
+The wiring adds 0.8 to 1.2 ns to every settling time, 15 to 24%, and the MSB step
 still settles in under a third of its row. The sampling error grows from 0.134 to
-0.212 LSB on u6 and from 0.095 to 0.131 LSB on u8, well inside its 0.5 LSB.
+0.214 LSB on u6 and from 0.095 to 0.131 LSB on u8, well inside its 0.5 LSB. The model
+bench, which reads the block's MIM units from the same netlist, gives
+max_rel_error = 4.7e-07 at every corner.
+
+Coupling and alpha
+------------------
+
+The parasitics bench (``doc/parasitics.rst``) reads alpha and the coupling of every
+bit group to TOP and MID from the extracted block. At the ff corners alpha is 0.141
+on u6 and 0.126 on u8, against the plan's 0.08 to 0.12 and 0.05 to 0.09. The alpha
+row's 0.5 holds at every corner with room to spare, but both sizes are over the
+plan's budget. The array alone already gives 0.12 at ff on both, because its MID
+tracks and spine carry most of MID's wiring, and the block adds 0.8 fF.
+
+The worst bit weight error is 0.054 LSB on u6 at tt (bit 7) and 0.015 LSB on u8,
+against the plan's 0.05 LSB for every non-alpha error. The array alone gives 0.045 on
+u6, so the block's routing must add almost nothing. The routings tried on the way, on
+u6 at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Routing
+     - Worst bit (LSB)
+     - What moved
+   * - TOP down the array's left spine and under the array
+     - -0.066
+     - B0's pin runs beside that spine, 0.06 fF to TOP
+   * - TOP down the right spine and under the reset's ring
+     - -0.063
+     - TOP's run over the tracks gave bit 3 0.126 fF to TOP
+   * - Reset mirrored, TOP under the array to the far end of its drains
+     - -0.062
+     - each crossing of met4 over a met1 pin holds 0.04 fF
+   * - TOP at its landing's height over a grounded met3 strip
+     - -0.058
+     - bit 3 back to 0.110 fF
+   * - Reset rows 1 um apart, the grounded line over the gap
+     - -0.054
+     - MID to TOP from 1.738 to 1.694 fF
+   * - Tracks 2 um further from the reset
+     - -0.053
+     - bit 3 to 0.102 fF, not kept for 0.001 LSB
+
+The rest lies in the array. Its LSB-side units gain 1.52 to 1.74 fF to MID where its
+MSB-side units gain 1.33 to 1.35 fF to TOP, so the LSB side weighs 0.3% too much, and
+that belongs to the array's routing, not the block's. ``tests/test_parasitics.py``
+keeps the u6 case as a strict xfail, with its row in ``signoff/pending``.
 
 The hand-off to the MSB trial
 -----------------------------

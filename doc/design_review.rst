@@ -56,8 +56,12 @@ Plan review
        from MID to TOP on u6, the same top-plate metal on every unit, a settling
        residue under 0.01 LSB), and alpha adds the device capacitance on MID from an
        operating point of the extracted netlist.
-     - not built yet (the parasitics bench, its coupling test and the
-       inl_prediction row)
+     - The parasitics bench (``doc/parasitics.rst``) adds the reset nfet's drain
+       to MID's wiring from an operating point of the extracted block, and an AC
+       run checks the total. It prints the MID-to-TOP capacitance and each bit's
+       weight error, which ``tests/test_parasitics.py`` holds to 0.05 LSB. The u6
+       block reads 0.054 LSB and stays a listed miss. The inl_prediction row is
+       not built yet.
    * - R4
      - Magic does not let capm shield met4 from met3, so a 1 um met4 strap across a
        6 um plate adds 1.4 fF to that unit. A strap over bit 7 and none over bit 6
@@ -67,9 +71,15 @@ Plan review
        between plates, MID never over a dummy or a TOP unit. The unit tile carries a
        1.5 um pad on a 3 x 3 via3 array at its centre.
      - ``cc_array`` refuses met4 of another net over a plate and unequal top-plate
-       metal on active units (``tests/test_array.py``). The per-bit coupling test on
-       the extracted array and the long-strap case are in
-       ``tests/test_array_coupling.py`` (``doc/cc_array.rst``). The dnl row is not
+       metal on active units (``tests/test_array.py``). ``tests/test_review_r4_r5.py``
+       extracts cdac8 at both units and holds each MSB-side unit's extra coupling
+       to TOP within 0.05 fF of the others (1.343 to 1.353 fF on u6, 1.672 to
+       1.684 fF on u8). With the 1 um strap of ``tests/cases/long_strap.patch``
+       across one bit 4 unit, bit 4 gains 0.90 fF on u6 and 1.34 fF on u8, against
+       1.00 and 1.45 fF by hand from Magic's 84.03 aF/um2 and 70.52 aF/um. Its
+       weight error moves from -0.007 to +0.168 LSB on u6 and from -0.002 to
+       +0.147 LSB on u8, and the coupling report fails it. The same case on the
+       array alone is in ``tests/test_array_coupling.py``. The dnl row is not
        built yet.
    * - R5
      - A 0.5 um met2 route of an LSB-side bit under Cs couples about 0.9 fF into TOP,
@@ -77,16 +87,24 @@ Plan review
      - medium
      - No bottom-plate route under Cs, and a VSS met2 plate beneath it.
      - ``cc_array`` refuses a map or a route that puts any other net under Cs
-       (``tests/test_array.py``), and the extracted array's coupling test
-       (``tests/test_array_coupling.py``).
+       (``tests/test_array.py``). On the extracted cdac8,
+       ``tests/test_review_r4_r5.py`` holds each of bits 0 to 3 below 0.2 fF to
+       TOP. Bit 3 is the largest, at 0.110 fF on u6 and 0.101 fF on u8. The case
+       ``tests/cases/route_under_cs.patch`` removes the VSS plate under Cs and runs
+       0.5 um of B1 met2 across it. Bit 1 then gains 0.93 fF to TOP on u6 and
+       1.24 fF on u8, against 0.90 and 1.17 fF by hand from Magic's met2-to-met3
+       capacitances. Its weight error moves from +0.011 to +0.203 LSB on u6 and
+       from +0.003 to +0.149 LSB on u8, and the coupling report fails it.
    * - R6
      - A 4 um unit (34.4 fF at tt, 29.3 fF at ff) gives alpha 0.17 to 0.34 at ff and
        an INL sum of 0.51 to 0.83 LSB, against the same table.
      - high
      - The second variant is u8 (8 x 8 um, 132.8 fF), with a budget of its own.
      - Both signoff runs in ``.ci/run`` (cdac-u6 and cdac-u8) pass drc, lvs and pex
-       on the unit tile at its variant's size. The rows that close the budget are
-       not built yet.
+       on the unit tile and on the block at their variant's size. Alpha at ff is
+       0.141 on u6 and 0.126 on u8 (``doc/parasitics.rst``), under the row's 0.5 and
+       above the plan's budgets of 0.12 and 0.09. The inl rows that close the
+       budget are not built yet.
    * - R7
      - The cap corners move density and edge bias together, so a 6 um unit is +15%
        and -14%, not 11%. Alpha at ff is 1.16 times typical, and the INL row fails
@@ -120,8 +138,9 @@ Plan review
        on-resistance over 0 to 1.2 V at ss -40 C.
      - ``make ron`` measures both transmission-gate cells on their extracted netlists
        (``doc/tgate_ron.rst``): the 1 um gate reads 57.6 kOhm at 0.9 V and 176 kOhm
-       at 1.0 V at ss -40 C. On the block's schematic the settle bench gives
-       msb_settle_ns = 4.61 (u6) and 5.46 (u8) at ss -40 C (``doc/cdac8.rst``).
+       at 1.0 V at ss -40 C. At ss -40 C the settle bench gives msb_settle_ns =
+       4.61 (u6) and 5.46 (u8) on the block's schematic and 5.58 and 6.27 on its
+       extracted layout (``doc/cdac8.rst``).
    * - R11
      - V_0 is 0, so the relative model error at code 0 is 0/0.
      - low
@@ -172,7 +191,8 @@ Second reading
        own that holds the sampling error below 0.5 LSB.
      - The sampling bench (``benches/sampling.sp``) and our row ``sampling_error``:
        0.134 LSB on u6 and 0.095 LSB on u8 on the schematic at ss -40 C, with
-       ``tests/test_sampling.py``. The extracted block is not built yet.
+       ``tests/test_sampling.py``, and 0.214 and 0.131 LSB on the extracted block,
+       which the signoff runs hold to the row.
    * - S3
      - With TOP's parasitic beta Cu, V_01 = Vref/((16 + alpha)(16 + beta) - 1), so
        the method of section 4.4 returns about alpha + beta. At alpha 0.1 and

@@ -91,8 +91,8 @@ One corner takes about 1.5 s, most of it ngspice loading the kit.
 Results
 -------
 
-``signoff sim signoff/cdac.toml parasitics -j 2``, with and without ``-D unit=u8``, on
-the block as drawn when this page was written, at all nine corners:
+``signoff run signoff/cdac.toml``, with and without ``-D unit=u8``, runs the bench at
+all nine corners. On the block of this landing (2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -104,19 +104,19 @@ the block as drawn when this page was written, at all nine corners:
      - u8 alpha
    * - tt (-40, 27, 85 C)
      - 75.65
-     - 0.1212, 0.1213, 0.1213
+     - 0.1219, 0.1220, 0.1220
      - 132.85
-     - 0.1095, 0.1095, 0.1096
+     - 0.1099, 0.1099, 0.1099
    * - ss (-40, 27, 85 C)
      - 86.97
-     - 0.1059, 0.1060, 0.1060
+     - 0.1065, 0.1066, 0.1066
      - 151.60
-     - 0.0962, 0.0962, 0.0963
+     - 0.0965, 0.0966, 0.0966
    * - ff (-40, 27, 85 C)
      - 65.26
-     - 0.1398, 0.1399, 0.1400
+     - 0.1407, 0.1407, 0.1408
      - 115.49
-     - 0.1256, 0.1256, 0.1256
+     - 0.1260, 0.1260, 0.1261
 
 .. list-table::
    :header-rows: 1
@@ -126,34 +126,37 @@ the block as drawn when this page was written, at all nine corners:
      - u8
      - Plan
    * - MID wiring to fixed nets
-     - 8.60 fF (VSS 8.34, VCM 0.19, RST 0.07)
-     - 13.98 fF (VSS 13.71, VCM 0.19, RST 0.07)
+     - 8.66 fF (VSS 8.39, VCM 0.19, RST 0.08)
+     - 14.03 fF (VSS 13.76, VCM 0.19, RST 0.08)
      -
    * - MID device (two fingers of the reset nfet)
      - 0.57 fF tt, 0.53 fF ff, 0.61 fF ss
      - the same
      -
    * - Cp at tt
-     - 9.17 fF
-     - 14.55 fF
+     - 9.23 fF
+     - 14.60 fF
      - 5 to 8 fF (u6), 6 to 10 fF (u8)
    * - Alpha at the ff corners
-     - 0.140
+     - 0.141
      - 0.126
      - 0.08 to 0.12 (u6), 0.05 to 0.09 (u8)
    * - MID to TOP beside Cs
-     - 1.77 fF
-     - 1.80 fF
+     - 1.69 fF
+     - 1.73 fF
      - 0.28 fF (u6), 0.5 fF (u8)
 
 Every corner meets the alpha row (0.5), but both units are over the plan's budget at
 the ff corners, u6 by 0.02 and u8 by 0.04, because the wiring on MID is above the
-plan's Cp. The array alone gave 7.9 fF on u6 and 13.2 fF on u8. The block adds 0.7 fF
-on u6 and 0.8 fF on u8, of which 0.26 fF is to VCM and RST.
+plan's Cp. The array alone gave 7.9 fF on u6 and 13.2 fF on u8, mostly its MID tracks
+and spine. The block adds 0.8 fF on both, of which 0.27 fF is to VCM and RST. The rest lies on
+MID's run down to the reset, its via stack and the reset's ring, which the netlist
+does not tell apart.
 
 The MID-to-TOP capacitance is the same stub and track that every LSB-side unit gains
 to MID, so Cs keeps its ratio to those units, and its effect on the carries is in the
-weight errors below rather than on its own.
+weight errors below rather than on its own. The block adds 0.04 fF to the array's,
+0.017 fF of it inside the reset.
 
 Coupling at tt 27 C (fF, and weight error in LSB):
 
@@ -166,52 +169,53 @@ Coupling at tt 27 C (fF, and weight error in LSB):
      - u8 to TOP, MID
      - u8 error
    * - 0
-     - 0.059, 1.746
-     - +0.0189
-     - 0.064, 2.200
-     - +0.0098
+     - 0.000, 1.747
+     - +0.0059
+     - 0.000, 2.201
+     - +0.0018
    * - 1
-     - 0.029, 3.403
-     - +0.0184
-     - 0.027, 4.300
-     - +0.0070
+     - 0.000, 3.403
+     - +0.0106
+     - 0.000, 4.300
+     - +0.0028
    * - 2
-     - 0.073, 6.072
-     - +0.0303
-     - 0.066, 7.617
-     - +0.0081
+     - 0.056, 6.072
+     - +0.0232
+     - 0.049, 7.617
+     - +0.0041
    * - 3
-     - 0.086, 12.642
-     - +0.0544
-     - 0.083, 15.935
-     - +0.0155
+     - 0.110, 12.641
+     - +0.0526
+     - 0.101, 15.935
+     - +0.0138
    * - 4
-     - 1.325, 0.036
-     - -0.0112
-     - 1.653, 0.031
-     - -0.0047
+     - 1.343, 0.036
+     - -0.0067
+     - 1.673, 0.031
+     - -0.0018
    * - 5
-     - 2.674, 0.080
-     - -0.0175
-     - 3.326, 0.073
-     - -0.0070
+     - 2.691, 0.080
+     - -0.0122
+     - 3.343, 0.073
+     - -0.0037
    * - 6
-     - 5.394, 0.044
-     - -0.0268
-     - 6.720, 0.038
-     - -0.0068
+     - 5.413, 0.045
+     - -0.0195
+     - 6.738, 0.038
+     - -0.0022
    * - 7
-     - 10.729, 0.051
-     - -0.0664
-     - 13.372, 0.040
-     - -0.0219
+     - 10.757, 0.051
+     - -0.0539
+     - 13.391, 0.041
+     - -0.0148
 
 At ff 27 C the same couplings weigh more against the smaller unit, and the worst bit
-is bit 7 at -0.077 LSB on u6 and -0.025 LSB on u8. The u6 block is over the 0.05 LSB
-budget for all non-alpha errors at both corners (``tests/test_parasitics.py`` keeps
-that case as a strict xfail). Against the array alone (``doc/cc_array.rst``) the
-block adds 0.06 fF from B0 and 0.03 fF from B1 to TOP, where an LSB-side plate weighs
-16 times its share on MID, and bit 0 moves from +0.006 to +0.019 LSB.
+is bit 7 at -0.062 LSB on u6 and -0.017 LSB on u8. The u6 block is over the 0.05 LSB
+budget for all non-alpha errors at tt and ff (``tests/test_parasitics.py`` keeps that
+case as a strict xfail). Most of it is the array's own: an LSB-side unit gains 1.52 to
+1.74 fF to MID where an MSB-side unit gains 1.33 to 1.35 fF to TOP, which leaves the
+array alone at +0.045 LSB on bit 3 and -0.044 LSB on bit 7 (``doc/cc_array.rst``).
+``doc/cdac8.rst`` lists the routings of the block that were tried on the way.
 
 Second check by transient
 -------------------------
@@ -233,19 +237,19 @@ more than that.
      - u6
      - u8
    * - Alpha (bench)
-     - 0.1213
-     - 0.1095
+     - 0.1220
+     - 0.1099
    * - End-point alpha from the bench's figures
-     - -0.2008
-     - -0.0593
+     - 0.0192
+     - 0.0779
    * - End-point alpha from the transient
-     - -0.1937
-     - -0.0549
+     - 0.0264
+     - 0.0823
 
 The remaining 0.007 and 0.004 are the reset nfets' junctions, whose capacitance the
 bench reads at 0.6 V while the transient sweeps TOP from 0 to 1.1 V. Note that the
-end points read alpha as negative on u6, so a correction built on the end-point
-alpha (the inl_corrected row) takes the couplings for alpha.
+end points read alpha far below the bench's on u6, so a correction built on the
+end-point alpha (the inl_corrected row) takes the couplings for alpha.
 
 The same test file checks Cu against the kit formula by hand at every cap setting
 for both units, the device part of a hand-written case against an AC run of each

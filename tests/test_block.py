@@ -101,12 +101,8 @@ def test_tracks_refuse_pins_too_close_and_a_cycle():
 
 
 def test_one_stack_or_two_by_the_plates_offset():
-    limit = (STACK - COLUMN) // 2
-    assert stacks_needed(0, limit, "B0") == 1
-    assert stacks_needed(limit, 0, "B0") == 1
-    with pytest.raises(RouteError, match="B0's slice stands"):
-        stacks_needed(0, limit + 5, "B0")
-    with pytest.raises(RouteError):
-        stacks_needed(0, STACK + rule("via2.2") - 5, "B0")
-    assert stacks_needed(STACK + rule("via2.2"), 0, "B0") == 2
-
+    limit = STACK + rule("via2.2")
+    assert stacks_needed(0, limit - 5) == 1
+    assert stacks_needed(limit - 5, 0) == 1
+    assert stacks_needed(0, limit) == 2
+    assert stacks_needed(limit, 0) == 2

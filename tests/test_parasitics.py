@@ -427,7 +427,7 @@ def test_block_figures_by_hand(block_run):
         assert 0.1 < figures["cp_device_ff"] < 2.0
 
 
-WEIGHT_MISS = pytest.mark.xfail(strict=True, reason="u6 block: bit 7 at -0.066 LSB (tt) and -0.077 LSB (ff)")
+WEIGHT_MISS = pytest.mark.xfail(strict=True, reason="u6 block: bit 7 at -0.054 LSB (tt) and -0.062 LSB (ff)")
 
 
 @pytest.mark.parametrize("corner", ["tt_27", "ff_27"])
@@ -472,6 +472,8 @@ def test_block_alpha_against_end_points(block_run, tmp_path):
     simulated = ((v255 - v0) / (v1 - v0) - 255) / 15
 
     expected = figures.endpoint_alpha()
+    print(f"{unit}: alpha {figures.alpha:.4f}, end points {simulated:.4f} simulated and {expected:.4f} "
+          f"from the bench's figures")
     assert simulated == pytest.approx(expected, abs=END_POINT_TOLERANCE), (
         f"{unit}: alpha {figures.alpha:.4f}, end points {simulated:.4f} simulated and {expected:.4f} "
         f"from the bench's figures")

@@ -11,7 +11,7 @@ from tiles.array import overlap
 from tiles.cell import Cell
 from tiles.checks import CheckError, main, ring
 from tiles.kit import LAYERS
-from tiles.ring import grow
+from tiles.ring import CLEAR, MET1_INSET, grow
 
 from conftest import ROOT, damage, signoff_checks, write
 
@@ -110,6 +110,33 @@ def test_tiles_at_the_box_edge_pass_drc():
         (folder / f"{name}.spice").write_text(cell.spice())
     output = signoff_checks(folder, inside, "drc")
     assert f"PASS  drc          {len(inside)} of {len(inside)} items passed" in output, output
+
+
+@pytest.mark.parametrize("bare", [("left",), ("right", "top")])
+def test_a_bare_side_carries_tap_and_li1_only(bare):
+    full, cell = guard_ring("nwell", *SMALL), guard_ring("nwell", *SMALL, bare=bare)
+    assert [shape for shape in cell.shapes if shape[0] not in ("met1", "mcon")] == \
+        [shape for shape in full.shapes if shape[0] not in ("met1", "mcon")]
+    assert len(cell.pins) == 4 - len(bare)
+    x0, y0, x1, y1 = cell.bbox("tap")
+    # the met1 of the other sides reaches a little past the tap's inner edge
+    inner = grow((0, 0, 4000, 3000), CLEAR + MET1_INSET)
+    for side in bare:
+        band = {"left": (x0, inner[1], inner[0], inner[3]), "right": (inner[2], inner[1], x1, inner[3]),
+                "top": (x0, inner[3], x1, y1), "bottom": (x0, y0, x1, inner[1])}[side]
+        assert not any(shape[0] in ("met1", "mcon") and overlap(shape[1:], band) for shape in cell.shapes)
+
+
+@pytest.mark.parametrize("bare", ["left", ("middle",), ("bottom", "top", "left", "right")])
+def test_garbled_bare_sides_fail(bare):
+    with pytest.raises(ValueError, match="bare must name some of the sides"):
+        guard_ring("ptap", *SMALL, bare=bare)
+
+
+def test_the_ring_check_refuses_a_ring_with_a_bare_side(tmp_path):
+    cell = guard_ring("ptap", *SMALL, name="bare", bare=("right",))
+    faults = ring(write(cell, tmp_path), "bare")
+    assert len(faults) == 1 and faults[0].startswith("met1 forms no closed loop")
 
 
 # ring check

@@ -6,7 +6,9 @@ import pytest
 
 from cdac import build, plan, schematics, spice
 from tiles import RuleError, inverter, reset, switch_slice
+from tiles.array import overlap
 from tiles.kit import rule
+from tiles.switch import RING
 
 from conftest import ROOT, signoff_checks, write
 
@@ -123,8 +125,13 @@ def test_ports_sit_where_the_bank_expects_them(sample):
     assert [(pin.layer, pin.rect[3]) for pin in pins["PLATE"]] == [("met2", y1)]
     for net in ("DP", "DN", "SAMP") if sample else ("DP", "DN"):
         assert [(pin.layer, pin.rect[1]) for pin in pins[net]] == [("met2", y0)]
-    assert [(pin.layer, pin.rect[0], pin.rect[1], pin.rect[3]) for pin in pins["VSS"]] == [("met1", x0, y0, y1)]
-    assert [(pin.layer, pin.rect[2], pin.rect[1], pin.rect[3]) for pin in pins["VDD"]] == [("met1", x1, y0, y1)]
+    # VSS and VDD on the outer sides of the p-tap and n-well rings, the two ends of met1
+    met1 = cell.bbox("met1")
+    (vss,), (vdd,) = pins["VSS"], pins["VDD"]
+    assert vss.layer == vdd.layer == "met1"
+    assert vss.rect[0] == met1[0] and vdd.rect[2] == met1[2]
+    for pin in (vss, vdd):
+        assert pin.rect[3] - pin.rect[1] > y1 - y0 - 2 * RING - 2 * rule("difftap.10")
     assert [pin.layer for pin in pins["VREF"]] == ["met1"]
 
 
@@ -163,12 +170,22 @@ def test_inner_slices_pass_drc_and_lvs():
         assert f"PASS  {check:<12} {len(names)} of {len(names)} items passed" in output, output
 
 
-def test_stacked_wells_keep_their_spacing():
-    cell = switch_slice(8, True, U6)
-    wells = sorted((shape[2], shape[4]) for shape in cell.shapes if shape[0] == "nwell")
-    for (_, below), (above, _) in zip(wells, wells[1:]):
-        if above > below:
-            assert above - below >= rule("nwell.2a")
+@pytest.mark.parametrize("sample", [True, False])
+def test_rings_stand_between_the_nfets_and_the_pfets(sample):
+    cell = switch_slice(8, sample, U6)
+    wells = [shape[1:] for shape in cell.shapes if shape[0] == "nwell"]
+    diffusions = [shape[1:] for shape in cell.shapes if shape[0] == "diff"]
+    inside = [rect for rect in diffusions if any(overlap(rect, well) for well in wells)]
+    outside = [rect for rect in diffusions if rect not in inside]
+    n_edge, p_edge = max(rect[2] for rect in outside), min(rect[0] for rect in inside)
+    assert min(well[0] for well in wells) - n_edge >= rule("difftap.9")
+    bands = [shape[1:] for shape in cell.shapes if shape[0] == "tap" and n_edge < shape[1] and shape[3] < p_edge]
+    assert len(bands) == 2
+    assert all(band[3] - band[1] > 0.9 * (cell.bbox()[3] - cell.bbox()[1]) for band in bands)
+    # only met1 crosses between the rings
+    gap = (min(band[0] for band in bands), max(band[2] for band in bands))
+    crossing = {shape[0] for shape in cell.shapes if shape[1] < gap[0] and gap[1] < shape[3]}
+    assert crossing == {"met1"}
 
 
 def test_merge_needs_a_net_for_every_port():

@@ -261,22 +261,37 @@ def mos(kind, w, l, fingers=1, name=None):
     return cell
 
 
-def tgate(wn, wp, l, fingers=1, name=None):
+# the least space from the nfet's diffusion to the pfet's: the n-well keeps its
+# distance from the n+ diff, and the implants of the two devices keep theirs
+SIDE_GAP = max(rule("difftap.9") + rule("difftap.8"), rule("nsd.1") + 2 * rule("nsd.5a"))
+
+
+def side_gap(gap):
+    """The space from the nfet's diffusion to the pfet's in nm, the least one by default."""
+    if gap is None:
+        return SIDE_GAP
+    space = to_nm("gap", gap)
+    if space < SIDE_GAP:
+        raise RuleError("difftap.9", f"a gap of {gap} um puts the n-well nearer the n+ diff than "
+                        f"{um(rule('difftap.9'))} um")
+    return space
+
+
+def tgate(wn, wp, l, fingers=1, gap=None, name=None):
     """An nfet and a pfet from A to B, gates EN and ENB, bodies on VSS and VDD.
 
     The nfet sits on the left with its gate pad on the left edge, the pfet on the
-    right in its own n-well with its gate pad on the right edge.
+    right in its own n-well with its gate pad on the right edge, gap um from the
+    nfet's diffusion (the least by default). Only the met1 buses of A and B cross
+    the space between them.
     """
     length = gate_length(l)
     n_finger, p_finger = finger_width(wn, fingers), finger_width(wp, fingers)
     ports = ("A", "B", "EN", "ENB", "VDD", "VSS")
     cell = Cell(name or f"tgate_n{wn:g}_p{wp:g}_l{l:g}_f{fingers}".replace(".", "p"), ports)
 
-    # the n-well keeps its distance from the n+ diff, and the implants of the two
-    # devices keep theirs from each other
     nfet = device_row("nfet", 0, n_finger, length, fingers, "A", "B")
-    gap = max(rule("difftap.9") + rule("difftap.8"), rule("nsd.1") + 2 * rule("nsd.5a"))
-    pfet = device_row("pfet", nfet.x1 + gap, p_finger, length, fingers, "A", "B")
+    pfet = device_row("pfet", nfet.x1 + side_gap(gap), p_finger, length, fingers, "A", "B")
     draw_devices(cell, [nfet, pfet], ["EN", "ENB"], ["left", "right"], ["VSS", "VDD"], "A", "B")
 
     cell.devices += finger_devices("XMN", ("B", "EN", "A", "VSS"), "nfet", n_finger, l, fingers)
@@ -407,34 +422,43 @@ def tie_source(cell, source_bus, tap_metal):
     cell.add("met1", source_bus[0], tap_metal[3], source_bus[2], source_bus[1])
 
 
-def inverter(wn, wp, l, name=None):
+def inverter(wn, wp, l, gap=None, name=None):
     """An nfet and a pfet of one finger each, input A on the left and output Y on top.
 
-    The rows stand side by side as in the transmission gate, and one poly bar runs
-    over both gates. Each source is tied to its body tap.
+    The rows stand side by side as in the transmission gate, gap um apart (the least
+    by default), and each source is tied to its body tap. At the least gap one poly
+    bar runs over both gates. Any wider, each gate has its own bar and the two are
+    joined on met1, so that only met1 crosses the space between the rows.
     """
     length = gate_length(l)
     n_finger, p_finger = finger_width(wn, 1), finger_width(wp, 1)
+    space = side_gap(gap)
     cell = Cell(name or f"inv_n{wn:g}_p{wp:g}_l{l:g}".replace(".", "p"), ("A", "Y", "VDD", "VSS"))
 
     nfet = device_row("nfet", 0, n_finger, length, 1, "VSS", "Y")
-    gap = max(rule("difftap.9") + rule("difftap.8"), rule("nsd.1") + 2 * rule("nsd.5a"))
-    pfet = device_row("pfet", nfet.x1 + gap, p_finger, length, 1, "VDD", "Y")
+    pfet = device_row("pfet", nfet.x1 + space, p_finger, length, 1, "VDD", "Y")
     nfet.draw(cell)
     pfet.draw(cell)
 
     bar_y = max(nfet.top, pfet.top) + BAR_GAP
-    span = (nfet.gate_left(0), pfet.gate_left(0) + length)
-    pad = nfet.bar(cell, [0], bar_y, "left", "A", span)
-    cell.add("poly", pfet.gate_left(0), pfet.top, pfet.gate_left(0) + length, bar_y)
+    if space == SIDE_GAP:
+        span = (nfet.gate_left(0), pfet.gate_left(0) + length)
+        pad = nfet.bar(cell, [0], bar_y, "left", "A", span)
+        cell.add("poly", pfet.gate_left(0), pfet.top, pfet.gate_left(0) + length, bar_y)
+        p_pad = None
+    else:
+        pad = nfet.bar(cell, [0], bar_y, "left", "A")
+        n_link = nfet.bar(cell, [0], bar_y, "right", "A")
+        p_pad = pfet.bar(cell, [0], bar_y, "left", "A")
+        cell.add("met1", n_link[0], n_link[1], p_pad[2], n_link[3])
 
     drain_y = pad[3] + rule("m1.2")
     bus(cell, nfet.strips("Y") + pfet.strips("Y"), drain_y, drain_y + BUS, "Y", (nfet.y0, drain_y + BUS))
-    for row, net, x0 in ((nfet, "VSS", pad[0]), (pfet, "VDD", pfet.x0)):
+    for row, net, x0 in ((nfet, "VSS", pad[0]), (pfet, "VDD", p_pad[0] if p_pad else pfet.x0)):
         source = bus(cell, row.strips(net), SOURCE_BUS_Y, SOURCE_BUS_Y + BUS, net, (SOURCE_BUS_Y, DIFF_Y))
         _, metal = tap(cell, row.kind, x0, row.x1, 0, net)
         tie_source(cell, source, metal)
-    nwell(cell, pfet.x0, 0, pfet.x1, pfet.top)
+    nwell(cell, p_pad[0] if p_pad else pfet.x0, 0, pfet.x1, pfet.top)
 
     cell.devices += finger_devices("XN", ("Y", "A", "VSS", "VSS"), "nfet", n_finger, l, 1)
     cell.devices += finger_devices("XP", ("Y", "A", "VDD", "VDD"), "pfet", p_finger, l, 1)

@@ -24,6 +24,9 @@ def grow(box, margin):
     return x0 - margin, y0 - margin, x1 + margin, y1 + margin
 
 
+SIDES = ("bottom", "top", "left", "right")
+
+
 def sides(outer, inner):
     """Bottom, top, left and right of the band between two boxes; the corners go with bottom and top."""
     ox0, oy0, ox1, oy1 = outer
@@ -31,31 +34,36 @@ def sides(outer, inner):
     return [(ox0, oy0, ox1, iy0), (ox0, iy1, ox1, oy1), (ox0, iy0, ix0, iy1), (ix1, iy0, ox1, iy1)]
 
 
-def band_cuts(cell, layer, outer, inner, size, space, across, along):
-    """Cuts over the band between two boxes, in rows along each side.
+def band_cuts(cell, layer, outer, inner, size, space, across, along, skip=()):
+    """Cuts over the band between two boxes, in rows along each side but those in skip.
 
     across is the margin from both edges of the band, and along the margin from
     the outer corners on bottom and top. The columns on left and right keep one
     space from the rows on bottom and top, which stand across inside the band.
     """
-    bottom, top, left, right = sides(outer, inner)
-    for x0, y0, x1, y1 in (bottom, top):
-        for x in column(x0, x1, size, space, along):
-            for y in column(y0, y1, size, space, across):
-                cell.add(layer, x, y, x + size, y + size)
-    for x0, y0, x1, y1 in (left, right):
-        for x in column(x0, x1, size, space, across):
-            for y in column(y0, y1, size, space, space - across):
+    for name, (x0, y0, x1, y1) in zip(SIDES, sides(outer, inner)):
+        if name in skip:
+            continue
+        if name in ("bottom", "top"):
+            xs, ys = column(x0, x1, size, space, along), column(y0, y1, size, space, across)
+        else:
+            xs, ys = column(x0, x1, size, space, across), column(y0, y1, size, space, space - across)
+        for x in xs:
+            for y in ys:
                 cell.add(layer, x, y, x + size, y + size)
 
 
-def guard_ring(kind, inner_box, width, name=None):
+def guard_ring(kind, inner_box, width, name=None, bare=()):
     """A closed tap ring of the given width around inner_box, with li1 and met1 over it.
 
     inner_box is (x0, y0, x1, y1) in um and stays clear of every ring layer, except
     that the n-well ring's well covers it, so pfets placed inside share the well.
     Port VSS for the p-tap ring, VDD for the n-well ring, with a met1 pin on each side.
+    The sides named in bare carry tap and li1 only, so that met1 can cross them.
     """
+    unknown = [side for side in bare if side not in SIDES]
+    if isinstance(bare, str) or unknown or not set(SIDES) - set(bare):
+        raise ValueError(f"bare must name some of the sides {', '.join(SIDES)}, not {bare!r}")
     if kind not in KINDS:
         raise ValueError(f"kind must be ptap or nwell, not {kind!r}")
     if not isinstance(inner_box, (tuple, list)) or len(inner_box) != 4:
@@ -85,8 +93,9 @@ def guard_ring(kind, inner_box, width, name=None):
     for rect in sides(grow(outer, -LI_INSET), grow(inner, LI_INSET)):
         cell.add("li1", *rect)
     metal_outer, metal_inner = grow(outer, -MET1_INSET), grow(inner, MET1_INSET)
-    band_cuts(cell, "mcon", metal_outer, metal_inner, MCON, rule("ct.2"), rule("m1.4"), rule("m1.5"))
-    for rect in sides(metal_outer, metal_inner):
-        cell.add("met1", *rect)
-        cell.add_pin(net, "met1", *rect)
+    band_cuts(cell, "mcon", metal_outer, metal_inner, MCON, rule("ct.2"), rule("m1.4"), rule("m1.5"), bare)
+    for side, rect in zip(SIDES, sides(metal_outer, metal_inner)):
+        if side not in bare:
+            cell.add("met1", *rect)
+            cell.add_pin(net, "met1", *rect)
     return cell

@@ -3,14 +3,23 @@
 from dataclasses import dataclass
 
 from .cell import Cell
-from .kit import cut_between, half_on_grid, rule
+from .kit import cut_between, half_on_grid, rule, um
 from .mos import BUS, inverter, mos, tgate, tie_source
+from .ring import CLEAR, guard_ring
 from .vias import cut_array
 
 # met1 and met2 square round one via
 LANDING = rule("via.1a") + 2 * rule("via.5a")
 TRACK = LANDING + rule("m2.2")
-STRAP = 300
+
+# The nfets stand in a p-tap ring and the pfets in an n-well ring, 0.29 um wide.
+# Between the two rings the p+ tap keeps 0.13 um from the n-well, which reaches
+# 0.18 um past its own tap, and only met1 buses cross.
+RING = 290
+TAP_TO_WELL = 130
+RINGS_APART = 2 * (CLEAR + RING) + TAP_TO_WELL + rule("difftap.10")
+# a gap wide enough to tell the halves of a part apart while measuring them
+PROBE_GAP = 5000
 
 ROLES = ("vref_n", "vref_p", "vss_n", "vin_n", "vin_p")
 
@@ -51,15 +60,37 @@ def column(cell, x, y0, y1):
     cell.add("met2", x - half, y0, x + half, y1)
 
 
+def halves(cell, gap):
+    """The right edge of a part's nfet half and how far its pfet half reaches left of the
+    pfet's diffusion, for a part drawn with the halves gap nm apart."""
+    diffusions = sorted(shape[1:] for shape in cell.shapes if shape[0] == "diff")
+    middle = diffusions[0][2] + gap // 2
+    left = [shape for shape in cell.shapes if shape[3] <= middle]
+    right = [shape for shape in cell.shapes if shape[1] >= middle]
+    return max(shape[3] for shape in left), diffusions[-1][0] - min(shape[1] for shape in right)
+
+
+def split_part(kind, build):
+    """A part whose nfet and pfet stand far enough apart for the two rings, given by
+    build(gap) with gap in um, and the right edge of its nfet half."""
+    probe = build(um(PROBE_GAP))
+    n_edge, reach = halves(probe, PROBE_GAP)
+    return n_edge, reach, lambda p_edge: build(um(p_edge + reach - n_diffusion_end(probe)))
+
+
+def n_diffusion_end(cell):
+    return min(shape[1:] for shape in cell.shapes if shape[0] == "diff")[2]
+
+
 def switch_slice(units, sample, fingers, l=0.15, drive=(0.5, 1.0), name=None):
     """VREF gate, VSS nfet and, if sample, VIN gate of one bit, each with one finger per unit.
 
     fingers gives each switch's finger width in um (vref_n, vref_p, vss_n, vin_n,
     vin_p), and drive the nfet and pfet widths of the inverters that drive the
-    pfet gates. The parts stand one above the other with their nfets on the left.
-    The gate inputs rise in met2 columns left of the parts and the inverted drives
-    in columns right of them. VSS and VDD run in met1 straps at both edges, and
-    PLATE leaves the top on met2.
+    pfet gates. The parts stand one above the other with their nfets on the left,
+    inside a p-tap ring on VSS, and their pfets on the right, inside an n-well ring
+    on VDD. The gate inputs rise in met2 columns left of the parts and the inverted
+    drives in columns right of them, and PLATE leaves the top on met2.
     """
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise ValueError(f"units must be a whole number from 1, not {units!r}")
@@ -71,27 +102,31 @@ def switch_slice(units, sample, fingers, l=0.15, drive=(0.5, 1.0), name=None):
     cell = Cell(name or f"switch_slice_{units}u{'_sample' if sample else ''}", ports)
 
     supplies = {"VDD": "VDD", "VSS": "VSS"}
-    parts = []
+    wanted = []
     if sample:
-        parts.append(Part("inverter", inverter(*drive, l), {"A": "SAMP", "Y": "SAMPB", **supplies}))
-    parts.append(Part("inverter", inverter(*drive, l), {"A": "DP", "Y": "DPB", **supplies}))
-    parts.append(Part("mos", mos("nfet", units * fingers["vss_n"], l, units),
-                      {"D": "PLATE", "G": "DN", "S": "VSS", "B": "VSS"}))
+        wanted.append(("inverter", lambda gap: inverter(*drive, l, gap), {"A": "SAMP", "Y": "SAMPB", **supplies}))
+    wanted.append(("inverter", lambda gap: inverter(*drive, l, gap), {"A": "DP", "Y": "DPB", **supplies}))
+    wanted.append(("mos", None, {"D": "PLATE", "G": "DN", "S": "VSS", "B": "VSS"}))
     if sample:
-        parts.append(Part("tgate", tgate(units * fingers["vin_n"], units * fingers["vin_p"], l, units),
-                          {"A": "VIN", "B": "PLATE", "EN": "SAMP", "ENB": "SAMPB", **supplies}))
-    parts.append(Part("tgate", tgate(units * fingers["vref_n"], units * fingers["vref_p"], l, units),
-                      {"A": "VREF", "B": "PLATE", "EN": "DP", "ENB": "DPB", **supplies}))
+        wanted.append(("tgate", lambda gap: tgate(units * fingers["vin_n"], units * fingers["vin_p"], l, units, gap),
+                       {"A": "VIN", "B": "PLATE", "EN": "SAMP", "ENB": "SAMPB", **supplies}))
+    wanted.append(("tgate", lambda gap: tgate(units * fingers["vref_n"], units * fingers["vref_p"], l, units, gap),
+                   {"A": "VREF", "B": "PLATE", "EN": "DP", "ENB": "DPB", **supplies}))
 
-    # Each part clears the boxes below it, keeps m1.2 from the landings that stand
-    # above a drain bus, and keeps its well nwell.2a from the wells below.
+    # every pfet half starts where the n-well ring leaves room, right of the widest nfet half
+    vss_nfet = mos("nfet", units * fingers["vss_n"], l, units)
+    splits = [split_part(kind, build) for kind, build, _ in wanted if build]
+    n_edge = max([vss_nfet.bbox()[2]] + [edge for edge, _, _ in splits])
+    p_edge = n_edge + RINGS_APART
+    drawn = iter(make(p_edge) for _, _, make in splits)
+    parts = [Part(kind, vss_nfet if kind == "mos" else next(drawn), nets) for kind, _, nets in wanted]
+
+    # Each part clears the boxes below it and keeps m1.2 from the landings that
+    # stand above a drain bus. The n-well ring's well joins the pfets' wells.
     for index, part in enumerate(parts):
         if index:
             part.y = max(cell.bbox()[3] - part.cell.bbox()[1],
                          cell.bbox("met1")[3] + LANDING - BUS + rule("m1.2") - part.cell.bbox("met1")[1])
-            wells, well = cell.bbox("nwell"), part.cell.bbox("nwell")
-            if wells and well:
-                part.y = max(part.y, wells[3] + rule("nwell.2a") - well[1])
         cell.merge(part.cell, 0, part.y, part.nets, f"X{index}")
     metal = cell.bbox("met1")
 
@@ -130,12 +165,23 @@ def switch_slice(units, sample, fingers, l=0.15, drive=(0.5, 1.0), name=None):
         via(cell, right[net], y)
         reach.setdefault(net, []).append(y)
 
+    # the rings: the nfets' up to the widest nfet half, the pfets' from its edge
+    _, bottom, _, top = cell.bbox()
+    x0 = min(left.values()) - LANDING // 2
+    x1 = max(right.values()) + LANDING // 2
+    p_ring = guard_ring("ptap", tuple(um(v) for v in (x0, bottom, n_edge, top)), um(RING), bare=("right",))
+    n_ring = guard_ring("nwell", tuple(um(v) for v in (p_edge, bottom, x1, top)), um(RING), bare=("left",))
+    cell.merge(p_ring, 0, 0, {"VSS": "VSS"}, "")
+    cell.merge(n_ring, 0, 0, {"VDD": "VDD"}, "")
+    vss_band = min((pin.rect for pin in p_ring.pins), key=lambda rect: rect[2])
+    vdd_band = max((pin.rect for pin in n_ring.pins), key=lambda rect: rect[0])
+    _, bottom, _, top = cell.bbox()
+
     # the plate: one met2 trunk over a drain strip of every switch, out of the top
     outputs = [part.rect(OUTPUT[part.kind]) for part in parts if part.nets[OUTPUT[part.kind]] == "PLATE"]
     plate_x = centre(max(rect[0] for rect in outputs), min(rect[2] for rect in outputs))
     for rect in outputs:
         via(cell, plate_x, rect[1] + LANDING // 2)
-    _, bottom, _, top = cell.bbox()
     column(cell, plate_x, min(rect[1] for rect in outputs), top)
     cell.add_pin("PLATE", "met2", plate_x - LANDING // 2, top - LANDING, plate_x + LANDING // 2, top)
 
@@ -145,20 +191,16 @@ def switch_slice(units, sample, fingers, l=0.15, drive=(0.5, 1.0), name=None):
     for net, x in right.items():
         column(cell, x, min(reach[net]) - LANDING // 2, max(reach[net]) + LANDING // 2)
 
-    # supply straps at both edges, each joined to its taps at tap height
-    vss_x1 = min(left.values()) - LANDING // 2 - rule("m1.2")
-    vdd_x0 = max(right.values()) + LANDING // 2 + rule("m1.2")
-    cell.add("met1", vss_x1 - STRAP, bottom, vss_x1, top)
-    cell.add("met1", vdd_x0, bottom, vdd_x0 + STRAP, top)
-    cell.add_pin("VSS", "met1", vss_x1 - STRAP, bottom, vss_x1, top)
-    cell.add_pin("VDD", "met1", vdd_x0, bottom, vdd_x0 + STRAP, top)
+    # supplies on the rings' outer sides, each joined to its taps at tap height
+    cell.add_pin("VSS", "met1", *vss_band)
+    cell.add_pin("VDD", "met1", *vdd_band)
     for part in parts:
         ground, supply = TAPS[part.kind]
         tap = part.rect(ground)
-        cell.add("met1", vss_x1, tap[1], tap[2], tap[3])
+        cell.add("met1", vss_band[0], tap[1], tap[2], tap[3])
         if supply:
             tap = part.rect(supply)
-            cell.add("met1", tap[0], tap[1], vdd_x0, tap[3])
+            cell.add("met1", tap[0], tap[1], vdd_band[2], tap[3])
 
     # VREF and VIN stay on their gates' source buses
     for part in parts:

@@ -38,7 +38,9 @@ capacitors.
 
 `doc/cc_array.rst` describes the array: its placement map, the routing rules it
 refuses to break, and the coupling of the extracted array, which `make coupling`
-prints and `tests/test_array_coupling.py` holds to 0.05 LSB per bit.
+prints and `tests/test_array_coupling.py` holds to 0.05 LSB per bit. The parasitics
+bench (`benches/parasitics.py`, `doc/parasitics.rst`) reads alpha and the same
+coupling report from the extracted block at every corner of a signoff run.
 
 `doc/transistors.rst` describes the nfet and pfet rows that the transistor, the
 transmission gate and the matched pair are drawn from, and `doc/tgate_ron.rst` the
@@ -78,10 +80,11 @@ study of `doc/design_review.rst`. `make settle`, `make sampling`, `make handoff`
 `make bits` run the block's benches on its schematic at both sizes through `signoff
 sim`: the MSB and carry settling, the sampling error after 100 ns, TOP and MID through
 the hand-off to the MSB trial at ff 85 C and ss -40 C, and each bit's switch settling.
-The tests call `signoff extract` on the array and
-on the smaller transmission gate, `signoff run --only drc` on transistor tiles
-placed inside guard rings, `signoff run --only drc,lvs` on the six switch slices
-that only the block uses, and `signoff sim` on the block's schematic. `make` installs gdstk, numpy, sympy and pytest from PyPI.
+The tests call `signoff extract` on the array, the block and
+the smaller transmission gate, also on copies that carry a planted case
+(`tests/cases/`, `tests/faults/`), `signoff run --only drc` on transistor tiles placed
+inside guard rings, `signoff run --only drc,lvs` on the six switch slices that only the
+block uses, and `signoff sim` on the block's schematic and its parasitics bench. `make` installs gdstk, numpy, sympy and pytest from PyPI.
 jinja2 (extra `datasheet`) is declared in `pyproject.toml` and joins the install
 when the datasheet writer that imports it is built.
 
