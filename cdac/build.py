@@ -50,7 +50,7 @@ TRACK_PITCH = 800
 # met4 of TOP and MID outside the array, and the grounded line between them
 ROUTE = 300
 SLICE_GAP = 300
-# tap width of every ring in the block, two rows of contacts
+# tap width of the reset's ring and the block's, two rows of contacts
 RING_WIDTH = 650
 RING_MARGIN = CLEAR + RING_WIDTH
 # between routes and the rings or tiles they pass
@@ -139,9 +139,10 @@ def stacks_needed(pin, plate):
     met3 track and its own stack, because a second stack would stand within via2.2."""
     return 1 if abs(pin - plate) < STACK + rule("via2.2") else 2
 
+
 class Block:
-    """cdac8 of one unit variant: the array, the reset below its MID exit, the bottom-plate
-    tracks and the switch bank, each bank and the reset in a p-tap ring, all in the block's ring."""
+    """cdac8 of one unit variant: the array, the reset below its MID exit in a p-tap ring,
+    the bottom-plate tracks and the switch bank, all in the block's p-tap ring."""
 
     def __init__(self, unit):
         self.unit = unit
@@ -287,7 +288,6 @@ class Block:
             self.offsets[bit] = (x - x0, bottom - y0)
             x += x1 - x0 + SLICE_GAP
         self.bank_bottom = bottom
-        self.bank_top = bank_top
 
     def slice_pin(self, bit, net):
         return moved(pin_of(self.slices[bit], net), *self.offsets[bit])
@@ -369,9 +369,8 @@ class Block:
         for net, y in rails.items():
             self.left[net] = ("met3", y - TRACK // 2, y + TRACK // 2, reach[net] + STACK // 2)
 
-        slices = [moved(self.slices[bit].bbox(), *self.offsets[bit]) for bit in self.bits]
-        lowest = rails["VDD"] - TRACK // 2
-        self.outline = union(self.outline, *slices, (slices[0][0], lowest, slices[0][0], lowest))
+        bank = union(*(moved(self.slices[bit].bbox(), *self.offsets[bit]) for bit in self.bits))
+        self.outline = union(self.outline, (bank[0], rails["VDD"] - TRACK // 2, bank[2], bank[3]))
 
     def bus_tap(self, bit, net):
         """A via on a strip of the slice's net bus, and a met2 landing for a via2 that clears the slice.
@@ -393,9 +392,8 @@ class Block:
 
     def draw_ring(self):
         vss_pin = pin_of(self.array, "VSS", "met1")
-        content = self.outline
-        outer = self.ring(content)
-        self.ring_outer = outer
+        outer = self.ring(self.outline)
+        band_x = middle(outer[2] - RING_WIDTH, outer[2])
 
         # the array's VSS and each slice's p-tap ring join the block's ring on met1
         self.add("met1", (vss_pin[0], vss_pin[1] - COLUMN, outer[2] - RING_WIDTH // 2, vss_pin[1]))
@@ -406,13 +404,11 @@ class Block:
 
         # TOP's grounded strip ends on the block ring's right side too
         strip = self.top_strip
-        band_x = middle(outer[2] - RING_WIDTH, outer[2])
         self.add("met3", (strip[2], strip[1], band_x + STACK // 2, strip[3]))
         self.stack("VSS", "met1", "met3", (band_x - STACK // 2, strip[3] - STACK, band_x + STACK // 2, strip[3]))
 
         # the reset ring's VSS route ends on a via on the block ring's right side
         y0, y1, x0 = self.vss_route
-        band_x = middle(outer[2] - RING_WIDTH, outer[2])
         self.add("met2", (x0, y0, band_x + COLUMN // 2, y1))
         self.add("met1", (band_x - COLUMN // 2, y0, band_x + COLUMN // 2, y1))
         cut(self.cell, "via", band_x, middle(y0, y1))

@@ -5,7 +5,7 @@ from collections import Counter
 import pytest
 
 from cdac import build, plan, schematics, spice
-from tiles import RuleError, inverter, reset, switch_slice
+from tiles import RuleError, inverter, reset, switch_slice, tgate
 from tiles.array import overlap
 from tiles.kit import rule
 from tiles.switch import RING
@@ -33,11 +33,15 @@ def narrowed(role, width):
     (lambda: reset(0.83, 0.83, 0.15), lambda: reset(0.84, 0.84, 0.15), "difftap.2"),
     (lambda: reset(2.01, 1.005, 0.15), lambda: reset(2.02, 1.01, 0.15), "x.1b"),
     (lambda: reset(4.0, 1.0, 0.145), lambda: reset(4.0, 1.0, 0.15), "poly.1a"),
+    (lambda: reset(4.0, 1.0, 0.15, gap=0.265), lambda: reset(4.0, 1.0, 0.15, gap=0.27), "difftap.3"),
     (lambda: switch_slice(1, False, narrowed("vss_n", 0.415)), lambda: switch_slice(1, False, narrowed("vss_n", 0.42)),
      "difftap.2"),
     (lambda: switch_slice(2, True, narrowed("vin_p", 0.415)), lambda: switch_slice(2, True, narrowed("vin_p", 0.42)),
      "difftap.2"),
     (lambda: switch_slice(1, False, U6, l=0.145), lambda: switch_slice(1, False, U6, l=0.15), "poly.1a"),
+    (lambda: tgate(1.0, 1.0, 0.15, 1, gap=0.625), lambda: tgate(1.0, 1.0, 0.15, 1, gap=0.63), "difftap.9"),
+    (lambda: inverter(0.5, 1.0, 0.15, gap=0.625), lambda: inverter(0.5, 1.0, 0.15, gap=0.63), "difftap.9"),
+    (lambda: inverter(0.5, 1.0, 0.15, gap=2.002), lambda: inverter(0.5, 1.0, 0.15, gap=2.005), "x.1b"),
     (lambda: switch_slice(1, False, U6, drive=(0.5, 1.002)), lambda: switch_slice(1, False, U6, drive=(0.5, 1.005)),
      "x.1b"),
 ])
@@ -60,6 +64,8 @@ def test_rule_limits(failing, passing, name):
     lambda: reset(4.2, 1.0, 0.15),
     lambda: reset(0.0, 1.0, 0.15),
     lambda: inverter(0.5, "1.0", 0.15),
+    lambda: inverter(0.5, 1.0, 0.15, gap="2"),
+    lambda: tgate(1.0, 1.0, 0.15, 1, gap=math.nan),
 ])
 def test_garbled_parameters_fail(call):
     with pytest.raises(ValueError):
@@ -92,7 +98,7 @@ def test_every_slice_holds_the_devices_of_its_schematic(unit, bit):
 
 @pytest.mark.parametrize("unit", sorted(plan.UNITS))
 def test_reset_holds_the_devices_of_its_schematic(unit):
-    cell = reset(*plan.RESET[unit], plan.SWITCH_L, name=plan.reset_name(unit))
+    cell = reset(*plan.RESET[unit], plan.SWITCH_L, plan.RESET_GAP, name=plan.reset_name(unit))
     assert tile_cards(cell) == cards(schematics.reset(unit), plan.reset_name(unit))
 
 
@@ -186,6 +192,16 @@ def test_rings_stand_between_the_nfets_and_the_pfets(sample):
     gap = (min(band[0] for band in bands), max(band[2] for band in bands))
     crossing = {shape[0] for shape in cell.shapes if shape[1] < gap[0] and gap[1] < shape[3]}
     assert crossing == {"met1"}
+
+
+def test_a_wide_inverter_has_a_gate_on_each_device_joined_on_met1():
+    narrow, wide = inverter(0.5, 1.0, 0.15), inverter(0.5, 1.0, 0.15, gap=2.0)
+    for cell, bars in ((narrow, 1), (wide, 2)):
+        diffusions = sorted(shape[1:] for shape in cell.shapes if shape[0] == "diff")
+        gap = (diffusions[0][2], diffusions[-1][0])
+        crossing = {shape[0] for shape in cell.shapes if shape[1] < gap[0] and gap[1] < shape[3]}
+        assert ("poly" in crossing) == (bars == 1)
+    assert tile_cards(narrow) == tile_cards(wide)
 
 
 def test_merge_needs_a_net_for_every_port():

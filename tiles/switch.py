@@ -70,9 +70,10 @@ def halves(cell, gap):
     return max(shape[3] for shape in left), diffusions[-1][0] - min(shape[1] for shape in right)
 
 
-def split_part(kind, build):
-    """A part whose nfet and pfet stand far enough apart for the two rings, given by
-    build(gap) with gap in um, and the right edge of its nfet half."""
+def split_part(build):
+    """The right edge of a part's nfet half, how far its pfet half reaches left of the
+    pfet's diffusion, and a maker that draws the part with that half's left edge at a
+    given x. build(gap) draws the part with its halves gap um apart."""
     probe = build(um(PROBE_GAP))
     n_edge, reach = halves(probe, PROBE_GAP)
     return n_edge, reach, lambda p_edge: build(um(p_edge + reach - n_diffusion_end(probe)))
@@ -115,7 +116,7 @@ def switch_slice(units, sample, fingers, l=0.15, drive=(0.5, 1.0), name=None):
 
     # every pfet half starts where the n-well ring leaves room, right of the widest nfet half
     vss_nfet = mos("nfet", units * fingers["vss_n"], l, units)
-    splits = [split_part(kind, build) for kind, build, _ in wanted if build]
+    splits = [split_part(build) for _, build, _ in wanted if build]
     n_edge = max([vss_nfet.bbox()[2]] + [edge for edge, _, _ in splits])
     p_edge = n_edge + RINGS_APART
     drawn = iter(make(p_edge) for _, _, make in splits)
