@@ -10,6 +10,25 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 
+def extracted_copy(folder, cell, unit="u6", patch=None, edit=None):
+    """A copy of the project in folder with patch applied and edit(copy) run, built, and
+    the netlist of cell that signoff extracts there."""
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not on PATH")
+    copy = folder / "project"
+    for name in ("tiles", "cdac", "signoff", "netlist"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    if edit:
+        edit(copy)
+    subprocess.run([sys.executable, "-m", "cdac.build", unit], cwd=copy, check=True, capture_output=True)
+    run = subprocess.run(["signoff", "extract", "signoff/cdac.toml", cell, "-D", f"unit={unit}"],
+                         cwd=copy, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return copy, copy / "build" / "extracted" / f"{cell}.spice"
+
+
 def write(cell, folder):
     """A tile's cell written to folder as NAME.gds."""
     path = folder / f"{cell.name}.gds"

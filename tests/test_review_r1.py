@@ -1,43 +1,32 @@
 import re
-import shutil
-import subprocess
-import sys
 from fractions import Fraction
-from pathlib import Path
 
 import pytest
 
 from cdac import codes, model, spice
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, extracted_copy
+
 CELL = "cc_array_u6"
 FAULT = ROOT / "tests" / "faults" / "lsb_4c.patch"
 FIRST_PLAN = codes.code_set(2)
 PLAN = codes.code_set(codes.VXX_ENDS)
 
 
+def drop_bit_2_unit(copy):
+    """signoff extract writes no netlist for a layout that fails lvs, so the copy's
+    schematic drops one bit 2 unit as well."""
+    schematic = copy / "netlist" / f"{CELL}.spice"
+    text = schematic.read_text()
+    edited = re.sub(r"^(XC\d+) MID B2 ", r"\1 VSS VSS ", text, count=1, flags=re.MULTILINE)
+    assert edited != text
+    schematic.write_text(edited)
+
+
 def extracted_transfer(folder, patch=None):
     """V_xx of every code, in Vref, from the split array of the extracted cc_array_u6."""
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH")
-    copy = folder / "project"
-    for name in ("tiles", "cdac", "signoff", "netlist"):
-        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-    if patch:
-        subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-
-        # signoff extract writes no netlist for a layout that fails lvs, so the
-        # copy's schematic drops one bit 2 unit as well
-        schematic = copy / "netlist" / f"{CELL}.spice"
-        text = schematic.read_text()
-        edited = re.sub(r"^(XC\d+) MID B2 ", r"\1 VSS VSS ", text, count=1, flags=re.MULTILINE)
-        assert edited != text
-        schematic.write_text(edited)
-
-    subprocess.run([sys.executable, "-m", "cdac.build", "u6"], cwd=copy, check=True, capture_output=True)
-    run = subprocess.run(["signoff", "extract", "signoff/cdac.toml", CELL], cwd=copy, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    array = spice.split_array((copy / "build" / "extracted" / f"{CELL}.spice").read_text(), CELL)
+    _, netlist = extracted_copy(folder, CELL, patch=patch, edit=drop_bit_2_unit if patch else None)
+    array = spice.split_array(netlist.read_text(), CELL)
     return array, [float(value) for value in model.transfer(array)]
 
 

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,8 @@ import pytest
 from cdac import coupling, plan
 from tiles.mim import mim_capacitance, unit_shapes
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, extracted_copy
+
 CASES = ROOT / "tests" / "cases"
 BITS = {f"B{bit}": bit for bit in range(8)}
 UNITS = sorted(plan.UNITS)
@@ -29,22 +29,6 @@ SPREAD = 0.05 * FEMTO
 TOP_BOUND = 0.2 * FEMTO
 
 
-def extract(folder, unit, case=None):
-    """A copy of the project in folder with case patched in, and cdac8's netlist extracted there."""
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH")
-    copy = folder / "project"
-    for name in ("tiles", "cdac", "signoff", "netlist"):
-        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-    if case:
-        subprocess.run(["patch", "-p1", "-i", str(CASES / case)], cwd=copy, check=True, capture_output=True)
-    subprocess.run([sys.executable, "-m", "cdac.build", unit], cwd=copy, check=True, capture_output=True)
-    run = subprocess.run(["signoff", "extract", "signoff/cdac.toml", "cdac8", "-D", f"unit={unit}"],
-                         cwd=copy, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return copy, copy / "build" / "extracted" / "cdac8.spice"
-
-
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
     """extracted(unit, case): the copy and netlist of each case, extracted once for the module."""
@@ -53,7 +37,7 @@ def block(tmp_path_factory):
     def extracted(unit, case=None):
         if (unit, case) not in done:
             folder = tmp_path_factory.mktemp(f"{Path(case).stem if case else 'drawn'}_{unit}")
-            done[(unit, case)] = extract(folder, unit, case)
+            done[(unit, case)] = extracted_copy(folder, "cdac8", unit, CASES / case if case else None)
         return done[(unit, case)]
 
     return extracted
@@ -135,20 +119,26 @@ def test_r4_msb_side_units_gain_equal_coupling_to_top(block, unit):
     assert max(per_unit.values()) - min(per_unit.values()) < SPREAD
 
 
-@pytest.mark.parametrize("unit", UNITS)
-def test_r4_long_strap_over_one_unit_fails_the_budget(block, unit):
+def case_against_drawn(block, unit, case, bit, by_hand):
+    """The coupling report of the case fails on bit, and bit's reports on the drawn block
+    and on the case, with the coupling to TOP that the case adds (F)."""
     _, drawn = block(unit)
-    copy, netlist = block(unit, "long_strap.patch")
+    copy, netlist = block(unit, case)
     code, errors = report_command(copy, netlist)
-    assert code == 1 and "bit 4 is off by" in errors, errors
+    assert code == 1 and f"bit {bit} is off by" in errors, errors
 
     before, after = report(drawn), report(netlist)
-    added = after.bits[4].to_top - before.bits[4].to_top
-    change = after.errors[4] - before.errors[4]
-    print(f"{unit}: bit 4 gains {added / FEMTO:.3f} fF ({strap_by_hand(unit) / FEMTO:.3f} fF by hand), "
-          f"error {before.errors[4]:+.4f} to {after.errors[4]:+.4f} LSB")
+    added = after.bits[bit].to_top - before.bits[bit].to_top
+    print(f"{unit}: bit {bit} gains {added / FEMTO:.3f} fF ({by_hand / FEMTO:.3f} fF by hand), "
+          f"error {before.errors[bit]:+.4f} to {after.errors[bit]:+.4f} LSB")
+    return before, after, added
+
+
+@pytest.mark.parametrize("unit", UNITS)
+def test_r4_long_strap_over_one_unit_fails_the_budget(block, unit):
+    before, after, added = case_against_drawn(block, unit, "long_strap.patch", 4, strap_by_hand(unit))
     assert added == pytest.approx(strap_by_hand(unit), rel=0.15)
-    assert change == pytest.approx(error_by_hand(added, 16, unit), abs=0.01)
+    assert after.errors[4] - before.errors[4] == pytest.approx(error_by_hand(added, 16, unit), abs=0.01)
     assert after.errors[4] > 2 * LIMIT
 
 
@@ -164,16 +154,7 @@ def test_r5_lsb_side_plates_stay_off_top(block, unit):
 
 @pytest.mark.parametrize("unit", UNITS)
 def test_r5_route_under_cs_fails_the_budget(block, unit):
-    _, drawn = block(unit)
-    copy, netlist = block(unit, "route_under_cs.patch")
-    code, errors = report_command(copy, netlist)
-    assert code == 1 and "bit 1 is off by" in errors, errors
-
-    before, after = report(drawn), report(netlist)
-    added = after.bits[1].to_top - before.bits[1].to_top
-    change = after.errors[1] - before.errors[1]
-    print(f"{unit}: bit 1 gains {added / FEMTO:.3f} fF ({route_by_hand(unit) / FEMTO:.3f} fF by hand), "
-          f"error {before.errors[1]:+.4f} to {after.errors[1]:+.4f} LSB")
+    before, after, added = case_against_drawn(block, unit, "route_under_cs.patch", 1, route_by_hand(unit))
     assert after.bits[1].to_top > TOP_BOUND
     assert added == pytest.approx(route_by_hand(unit), rel=0.15)
-    assert change == pytest.approx(error_by_hand(added, 2, unit), abs=0.01)
+    assert after.errors[1] - before.errors[1] == pytest.approx(error_by_hand(added, 2, unit), abs=0.01)

@@ -176,3 +176,15 @@ def test_cut_array_names_the_larger_enclosure(layer, width, name):
 def test_cell_refuses_edges_off_the_grid_or_not_in_nm(edge):
     with pytest.raises(ValueError):
         Cell("box", ("A",)).add("met2", 0, 0, edge, 1000)
+
+
+def test_a_mirrored_cell_reflects_shapes_and_pins_and_keeps_devices():
+    cell = via_stack("met1", "met3", 1.0, 0.5, name="stack")
+    cell.add("met1", 1500, 0, 2000, 300)
+    mirrored = cell.mirrored()
+    assert mirrored.bbox() == (-2000, 0, 0, 500)
+    assert ("met1", -2000, 0, -1500, 300) in mirrored.shapes
+    assert [(pin.net, pin.layer, pin.rect) for pin in mirrored.pins] == \
+        [(pin.net, pin.layer, (-pin.rect[2], pin.rect[1], -pin.rect[0], pin.rect[3])) for pin in cell.pins]
+    assert mirrored.devices == cell.devices
+    assert sorted(mirrored.mirrored().shapes) == sorted(cell.shapes)
