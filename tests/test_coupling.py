@@ -14,6 +14,11 @@ CELL = "cc_array_u6"
 LIMIT = 0.05
 
 
+
+def in_farads(value):
+    """pytest.approx for capacitances: its default absolute tolerance of 1e-12 would pass any two."""
+    return pytest.approx(value, rel=1e-6, abs=1e-21)
+
 def netlist(extras=(), parallel=0.0, units=UNITS, cell=CELL):
     """A flat array as Magic writes it, with extra capacitors (net, net, F)."""
     devices = [("MID" if number < 4 else "TOP", f"B{number}") for number, count in enumerate(units)
@@ -53,22 +58,22 @@ def test_reader_sums_each_pair():
     text = netlist([("B7", "TOP", 3e-16), ("TOP", "B7", "2.5e-16"), ("MID", "B1", "1.2f"), ("B1", "MID", "3p")])
     units, couplings = coupling.read(text, CELL)
     assert len(units) == 31
-    assert couplings[frozenset(("B7", "TOP"))] == pytest.approx(5.5e-16)
-    assert couplings[frozenset(("B1", "MID"))] == pytest.approx(3.0012e-12)
-    assert couplings[frozenset(("TOP", "UNTIED_SUBSTRATE"))] == pytest.approx(1.6647e-16)
+    assert couplings[frozenset(("B7", "TOP"))] == in_farads(5.5e-16)
+    assert couplings[frozenset(("B1", "MID"))] == in_farads(3.0012e-12)
+    assert couplings[frozenset(("TOP", "UNTIED_SUBSTRATE"))] == in_farads(1.6647e-16)
 
 
 def test_groups_and_node_totals():
     result = coupling.report(netlist([("B6", "TOP", 1e-15), ("MID", "TOP", 4e-16)]), CELL, BITS)
     assert [bit.units for bit in result.bits] == list(UNITS)
     assert [bit.on_top for bit in result.bits] == [False] * 4 + [True] * 4
-    assert result.bits[3].capacitance == pytest.approx(8 * CU)
-    assert result.bits[6].to_top == pytest.approx(1e-15)
-    assert result.cs == pytest.approx(CU)
-    assert result.cs_extra == pytest.approx(4e-16)
-    assert result.nodes["TOP"]["B6"] == pytest.approx(4 * CU + 1e-15)
-    assert result.nodes["TOP"]["MID"] == pytest.approx(CU + 4e-16)
-    assert result.nodes["TOP"]["UNTIED_SUBSTRATE"] == pytest.approx(1.6647e-16)
+    assert result.bits[3].capacitance == in_farads(8 * CU)
+    assert result.bits[6].to_top == in_farads(1e-15)
+    assert result.cs == in_farads(CU)
+    assert result.cs_extra == in_farads(4e-16)
+    assert result.nodes["TOP"]["B6"] == in_farads(4 * CU + 1e-15)
+    assert result.nodes["TOP"]["MID"] == in_farads(CU + 4e-16)
+    assert result.nodes["TOP"]["UNTIED_SUBSTRATE"] == in_farads(1.6647e-16)
     assert "B3" not in result.nodes["TOP"]
 
 
@@ -77,8 +82,8 @@ def test_capacitors_inside_a_unit_count_for_every_instance():
     text = case.read_text().replace("W=6 L=6\n", "W=6 L=6\nCp BOT TOP 3e-16\n")
     result = coupling.report(text, "array_2_2", {"bp0": 0, "bp1": 1, "bp2": 2, "bp3": 3},
                              lsb_units=(1, 2), msb_units=(1, 2), cs_units=1)
-    assert [bit.to_mid for bit in result.bits] == pytest.approx([3e-16, 6e-16, 0, 0])
-    assert result.cs_extra == pytest.approx(3e-16)
+    assert [bit.to_mid for bit in result.bits] == in_farads([3e-16, 6e-16, 0, 0])
+    assert result.cs_extra == in_farads(3e-16)
     assert result.errors == pytest.approx([0.0] * 4, abs=1e-12)
 
 
@@ -90,8 +95,8 @@ def test_no_extra_gives_no_error():
 
 def test_same_parallel_extra_on_every_unit_gives_no_error():
     result = coupling.report(netlist(parallel=5.4645e-16), CELL, BITS)
-    assert result.cs_extra == pytest.approx(5.4645e-16)
-    assert result.bits[7].to_top == pytest.approx(8 * 5.4645e-16)
+    assert result.cs_extra == in_farads(5.4645e-16)
+    assert result.bits[7].to_top == in_farads(8 * 5.4645e-16)
     assert result.errors == pytest.approx([0.0] * 8, abs=1e-12)
 
 
