@@ -7,6 +7,7 @@ from tiles import Cell, RouteError, guard_ring, mim_unit, mos, pair, reset, stra
 from tiles.array import CHANNEL, Group, Node, cc_array
 from tiles.kit import half_on_grid, rule, um
 from tiles.ring import CLEAR
+from tiles.switch import LANDING, centre, via
 
 from . import plan
 from .schematics import BLOCK_PORTS
@@ -56,7 +57,7 @@ RING_MARGIN = CLEAR + RING_WIDTH
 # between routes and the rings or tiles they pass
 SPACE = 400
 # the plate's met2 column under its track, as wide as the slice's pin
-COLUMN = rule("via.1a") + 2 * rule("via.5a")
+COLUMN = LANDING
 PIN = 500
 SQUARE2 = rule("via2.1a") + 2 * rule("via2.5")
 
@@ -64,10 +65,6 @@ SQUARE2 = rule("via2.1a") + 2 * rule("via2.5")
 def centred(x, y, width, height):
     x0, y0 = x - half_on_grid(width), y - half_on_grid(height)
     return x0, y0, x0 + width, y0 + height
-
-
-def middle(low, high):
-    return low + half_on_grid(high - low)
 
 
 def moved(rect, dx, dy):
@@ -186,17 +183,17 @@ class Block:
     def draw_reset(self):
         reset_cell = self.reset
         mid_exit = pin_of(self.array, "MID", "met4")
-        mid_x = middle(mid_exit[0], mid_exit[2])
+        mid_x = centre(mid_exit[0], mid_exit[2])
         local_mid = pin_of(reset_cell, "MID")
         local_top = pin_of(reset_cell, "TOP")
 
         # drain landings up to met4 on each drain bus, TOP's at the far end from MID
         top_landing = (local_top[2] - STACK, local_top[1], local_top[2], local_top[1] + STACK)
-        mid_landing = centred(middle(local_mid[0], local_mid[2]), local_mid[1] + STACK // 2, STACK, STACK)
+        mid_landing = centred(centre(local_mid[0], local_mid[2]), local_mid[1] + STACK // 2, STACK, STACK)
         content = union(reset_cell.bbox(), top_landing, mid_landing)
 
         # the reset's ring stands just under the array
-        dx = mid_x - middle(local_mid[0], local_mid[2])
+        dx = mid_x - centre(local_mid[0], local_mid[2])
         dy = self.array.bbox()[1] - SPACE - RING_MARGIN - content[3]
         self.cell.merge(reset_cell, dx, dy, {port: port for port in reset_cell.ports}, "XR")
         top_landing, mid_landing = moved(top_landing, dx, dy), moved(mid_landing, dx, dy)
@@ -205,11 +202,9 @@ class Block:
 
         # RST and VCM to met2, leaving by the right edge
         rst = moved(pin_of(reset_cell, "RST"), dx, dy)
-        rst_x, rst_y = middle(rst[0], rst[2]), middle(rst[1], rst[3])
+        rst_x, rst_y = centre(rst[0], rst[2]), centre(rst[1], rst[3])
         rst_landing = centred(rst_x, rst_y, COLUMN, COLUMN)
-        self.add("met1", rst_landing)
-        self.add("met2", rst_landing)
-        cut(self.cell, "via", rst_x, rst_y)
+        via(self.cell, rst_x, rst_y)
         self.right["RST"] = ("met2", rst_landing[1], rst_landing[3], rst_landing[0])
 
         # VCM's landing stands beyond the end of its bus, m1.2 above the tap
@@ -219,9 +214,7 @@ class Block:
         vcm_x1 = rst_landing[2] + COLUMN // 2
         vcm_landing = (vcm_x1 - COLUMN, vcm_y0, vcm_x1, vcm_y0 + COLUMN)
         self.add("met1", (vcm[2] - COLUMN, vcm[1], vcm_x1, vcm[3]))
-        self.add("met1", vcm_landing)
-        self.add("met2", vcm_landing)
-        cut(self.cell, "via", middle(vcm_landing[0], vcm_landing[2]), middle(vcm_landing[1], vcm_landing[3]))
+        via(self.cell, centre(vcm_landing[0], vcm_landing[2]), centre(vcm_landing[1], vcm_landing[3]))
         self.right["VCM"] = ("met2", vcm_landing[1], vcm_landing[3], vcm_landing[0])
         content = union(moved(content, dx, dy), vcm_landing, rst_landing)
 
@@ -231,10 +224,8 @@ class Block:
         # the reset's tap to the ring, and the ring to the block's ring by met2
         self.add("met1", (tap[2] - COLUMN, tap[1], band[2], tap[3]))
         vss_y1 = vcm_landing[1] - rule("m2.2")
-        vss_landing = centred(middle(band[0], band[2]), vss_y1 - COLUMN // 2, COLUMN, COLUMN)
-        self.add("met1", vss_landing)
-        self.add("met2", vss_landing)
-        cut(self.cell, "via", middle(vss_landing[0], vss_landing[2]), middle(vss_landing[1], vss_landing[3]))
+        vss_landing = centred(centre(band[0], band[2]), vss_y1 - COLUMN // 2, COLUMN, COLUMN)
+        via(self.cell, centre(band[0], band[2]), vss_y1 - COLUMN // 2)
         self.vss_route = (vss_landing[1], vss_landing[3], vss_landing[0])
 
         # MID straight down from its exit. TOP comes down the array's right spine and in at
@@ -244,7 +235,7 @@ class Block:
         spine = self.right_spine()
         self.add("met4", (spine[0], top_landing[1], spine[2], spine[1] + ROUTE))
         self.add("met4", (top_landing[0], top_landing[1], spine[2], top_landing[3]))
-        band_x = middle(outer[2] - RING_WIDTH, outer[2])
+        band_x = centre(outer[2] - RING_WIDTH, outer[2])
         strip = (band_x - STACK // 2, top_landing[1] - ROUTE, spine[2] + ROUTE, top_landing[3] + ROUTE)
         self.add("met3", strip)
         self.stack("VSS", "met1", "met3", (strip[0], strip[3] - STACK, strip[0] + STACK, strip[3]))
@@ -252,7 +243,7 @@ class Block:
 
         # a grounded met4 line between the two, over the gap between the reset's rows,
         # across the ring from side to side and up to the array
-        shield_x = middle(moved(local_mid, dx, dy)[2], moved(local_top, dx, dy)[0])
+        shield_x = centre(moved(local_mid, dx, dy)[2], moved(local_top, dx, dy)[0])
         shield = (shield_x - ROUTE // 2, outer[1] + RING_WIDTH // 2, shield_x - ROUTE // 2 + ROUTE,
                   self.array.bbox()[1])
         self.add("met4", shield)
@@ -298,9 +289,9 @@ class Block:
         pins, plates = {}, {}
         for bit in self.bits:
             rect = pin_of(self.array, f"B{bit}", "met1")
-            pins[bit] = middle(rect[0], rect[2])
+            pins[bit] = centre(rect[0], rect[2])
             rect = self.slice_pin(bit, "PLATE")
-            plates[bit] = middle(rect[0], rect[2])
+            plates[bit] = centre(rect[0], rect[2])
 
         order = track_order(pins, plates)
         for index, bit in enumerate(order):
@@ -352,13 +343,13 @@ class Block:
                 self.down[f"{net}[{bit}]"] = (rect[0], rect[2], rect[3])
             if "SAMP" in ports:
                 rect = self.slice_pin(bit, "SAMP")
-                x = middle(rect[0], rect[2])
+                x = centre(rect[0], rect[2])
                 self.add("met2", (rect[0], rails["SAMP"] - SQUARE2 // 2, rect[2], rect[3]))
                 cut(self.cell, "via2", x, rails["SAMP"])
                 reach["SAMP"] = max(reach.get("SAMP", x), x)
 
             band = self.slice_pin(bit, "VDD")
-            x = middle(band[0], band[2])
+            x = centre(band[0], band[2])
             self.add("met1", (band[0], rails["VDD"], band[2], band[3]))
             self.add("met1", centred(x, rails["VDD"], COLUMN, SQUARE2))
             self.add("met2", centred(x, rails["VDD"], COLUMN, SQUARE2))
@@ -382,7 +373,7 @@ class Block:
         strips = rising_strips(slice_cell, bus)
         dx, dy = self.offsets[bit]
         for x0, _, x1, _ in sorted(reversed(strips), key=lambda strip: strip[2] == bus[2]):
-            x, y = middle(x0, x1), bus[1] + rule("via.5a") + rule("via.1a") // 2
+            x, y = centre(x0, x1), bus[1] + rule("via.5a") + rule("via.1a") // 2
             landing = centred(x, y, SQUARE2, SQUARE2)
             if clear_of(slice_cell, "met2", landing, rule("m2.2")):
                 return x + dx, y + dy, moved(landing, dx, dy)
@@ -393,7 +384,7 @@ class Block:
     def draw_ring(self):
         vss_pin = pin_of(self.array, "VSS", "met1")
         outer = self.ring(self.outline)
-        band_x = middle(outer[2] - RING_WIDTH, outer[2])
+        band_x = centre(outer[2] - RING_WIDTH, outer[2])
 
         # the array's VSS and each slice's p-tap ring join the block's ring on met1
         self.add("met1", (vss_pin[0], vss_pin[1] - COLUMN, outer[2] - RING_WIDTH // 2, vss_pin[1]))
@@ -411,7 +402,7 @@ class Block:
         y0, y1, x0 = self.vss_route
         self.add("met2", (x0, y0, band_x + COLUMN // 2, y1))
         self.add("met1", (band_x - COLUMN // 2, y0, band_x + COLUMN // 2, y1))
-        cut(self.cell, "via", band_x, middle(y0, y1))
+        cut(self.cell, "via", band_x, centre(y0, y1))
 
         # every port leaves by the block's edge, which the ring's implant sets
         edge = self.cell.bbox()
