@@ -171,12 +171,12 @@ class Block:
         self.cell.merge(via_stack(bottom, top, um(x1 - x0), um(y1 - y0)), x0, y0, {"A": net}, "")
 
     def ring(self, content):
-        """A p-tap ring on VSS around content; returns the outer edge of its tap."""
+        """A p-tap ring on VSS around content; returns the ring tile, placed as drawn."""
         tile = guard_ring("ptap", tuple(um(value) for value in content), um(RING_WIDTH))
         self.cell.merge(tile, 0, 0, {"VSS": "VSS"}, "")
         # its implant reaches past the tap, and the next ring out must keep nsd.1 from it
         self.outline = union(self.outline, tile.bbox())
-        return tile.bbox("tap")
+        return tile
 
     # reset, MID and TOP
 
@@ -218,7 +218,7 @@ class Block:
         self.right["VCM"] = ("met2", vcm_landing[1], vcm_landing[3], vcm_landing[0])
         content = union(moved(content, dx, dy), vcm_landing, rst_landing)
 
-        outer = self.ring(content)
+        outer = self.ring(content).bbox("tap")
         self.reset_ring = outer
         band = (outer[2] - RING_WIDTH, outer[1], outer[2], outer[3])
         # the reset's tap to the ring, and the ring to the block's ring by met2
@@ -383,7 +383,8 @@ class Block:
 
     def draw_ring(self):
         vss_pin = pin_of(self.array, "VSS", "met1")
-        outer = self.ring(self.outline)
+        ring = self.ring(self.outline)
+        outer = ring.bbox("tap")
         band_x = centre(outer[2] - RING_WIDTH, outer[2])
 
         # the array's VSS and each slice's p-tap ring join the block's ring on met1
@@ -391,7 +392,8 @@ class Block:
         for bit in self.bits:
             band = self.slice_pin(bit, "VSS")
             self.add("met1", (band[0], outer[1] + RING_WIDTH // 2, band[2], band[3]))
-        self.cell.add_pin("VSS", "met1", outer[0], outer[1], outer[0] + RING_WIDTH, outer[3])
+        left_side = min((pin.rect for pin in ring.pins), key=lambda rect: rect[2])
+        self.cell.add_pin("VSS", "met1", *left_side)
 
         # TOP's grounded strip ends on the block ring's right side too
         strip = self.top_strip

@@ -87,8 +87,8 @@ with two. The areas are signoff's ``area_um2`` figures of the cdac-u6 run of
 All four pass signoff's drc (the kit's KLayout deck and Magic's full rules) at both
 unit variants. signoff's lvs refuses a cell whose schematic holds no device, as it
 does the via stacks and straps, so the rings stand in ``signoff/pending`` under a
-'tool:' row. In its place ``make test`` runs our connectivity check, which finds
-every li1 and met1 shape of the ring on the port's net, and the ring check below.
+'tool:' row. In its place ``make test`` runs our connectivity check
+(``doc/checks.rst``) and the ring check below.
 
 ``tests/test_ring.py`` also places five transistor tiles (``nfet_w4_l0p15_f4``
 and ``pfet_w2_l0p5_f1`` in a p-tap ring, ``pfet_w8_l0p15_f4`` in an n-well ring,
@@ -115,9 +115,16 @@ closed loop around the tap ring: the outside reaches (x, y)``, and
 
 A missing file, a file that is not GDS, a missing cell, a cell with no shape on one of
 the three layers, and a shape on them that is not a rectangle all fail with a line
-that says which. The check does not read the implant, the well or the contacts, so a
-ring drawn without its implant or its licon passes it; drc finds those (``licon.16``
-asks for a contact in every tap).
+that says which. The ring check reads no implant, well or contact, so a ring drawn
+without its implant passes it and is left to drc.
+
+The two checks are read together. The ring check says that the tap, li1 and met1 each
+close round the inside, and the connectivity check says that every piece of tap is tied
+through licon1, li1 and mcon to the met1 that carries the port's pin. A ring whose
+licons are all deleted is closed but floats, and the connectivity check prints
+``tap shape at (x, y) is joined to no port`` for it. So does a side of tap cut from the
+rest by a gap with no licon of its own, which the ring check also fails as open. One
+licon deleted of many leaves the tap tied, and both checks pass.
 
 A gap in a ring is invisible to lvs, because the ring stays one net, and a gap wider
 than the layer's spacing rule is invisible to drc. The fault ``ring_gap``

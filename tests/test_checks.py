@@ -1,10 +1,13 @@
+import re
+
 import gdstk
 import pytest
 
 from cdac import plan
-from cdac.build import cells
-from tiles import guard_ring, via_stack
-from tiles.checks import CheckError, connected, main, ring
+from cdac.build import Block, cells
+from tiles import guard_ring, strap, via_stack
+from tiles.kit import LAYERS
+from tiles.checks import CheckError, connected, main, pins, ring
 
 from conftest import damage, write
 
@@ -20,6 +23,12 @@ def test_every_signed_off_cell_is_connected(tmp_path, unit):
         else:
             inner.append(cell.name)
     assert inner == [plan.slice_name(bit, unit) for bit in plan.SLICE_CELLS]
+
+
+@pytest.mark.parametrize("unit", ["u6", "u8"])
+def test_every_pin_of_every_cell_holds_its_label(tmp_path, unit):
+    for cell in [*cells(unit), Block(unit).draw()]:
+        assert pins(write(cell, tmp_path), cell.name) == [], cell.name
 
 
 def test_missing_cut_layer_splits_the_port(tmp_path):
@@ -44,17 +53,20 @@ def test_floating_shape_fails(tmp_path):
 def test_two_ports_on_one_net_fail(tmp_path):
     path = write(via_stack("met2", "met3", 1.0, 1.0, name="stack"), tmp_path)
     damage(path, lambda cell: cell.add(gdstk.Label("B", (0.5, 0.5), layer=69, texttype=5)))
-    assert connected(path, "stack") == ["two port names share one net"]
+    assert connected(path, "stack") == ["two port names share one net",
+                                        "met2 pin at (0.000, 0.000) holds labels A and B"]
 
 
 def test_label_off_metal_fails(tmp_path):
     path = write(via_stack("met2", "met3", 1.0, 1.0, name="stack"), tmp_path)
     damage(path, lambda cell: cell.add(gdstk.Label("A", (5.0, 5.0), layer=69, texttype=5)))
-    assert connected(path, "stack") == ["label A at (5.0, 5.0) lies on no met2 shape"]
+    assert connected(path, "stack") == ["label A at (5.0, 5.0) lies on no met2 shape",
+                                        "met2 label A at (5.000, 5.000) lies in no met2 pin"]
 
 
 @pytest.mark.parametrize("check, tile", [
     (connected, lambda: via_stack("met2", "met3", 1.0, 1.0, name="stack")),
+    (pins, lambda: via_stack("met2", "met3", 1.0, 1.0, name="stack")),
     (ring, lambda: guard_ring("ptap", (0, 0, 4, 3), 0.29, name="stack")),
 ])
 def test_missing_and_garbled_inputs_fail(tmp_path, check, tile):
@@ -69,11 +81,12 @@ def test_missing_and_garbled_inputs_fail(tmp_path, check, tile):
         check(path, "other")
 
 
-def test_missing_labels_fail(tmp_path):
+@pytest.mark.parametrize("check", [connected, pins])
+def test_missing_labels_fail(tmp_path, check):
     path = write(via_stack("met2", "met3", 1.0, 1.0, name="stack"), tmp_path)
     damage(path, lambda cell: cell.remove(*cell.labels))
     with pytest.raises(CheckError, match="no port label"):
-        connected(path, "stack")
+        check(path, "stack")
 
 
 def test_command_line_exit_codes(tmp_path, capsys):
@@ -82,3 +95,178 @@ def test_command_line_exit_codes(tmp_path, capsys):
     assert capsys.readouterr().out.strip().endswith("connected PASS stack: 0 faults")
     assert main(["connected", str(tmp_path / "absent.gds"), "stack"]) == 1
     assert "connected FAIL stack: no GDS file" in capsys.readouterr().out
+
+
+# Pins. Each case edits the first pin shape (or label) of every signed-off via stack
+# and strap, as the mutations that survived a random draw did.
+
+TILES = [(via_stack, name, values) for name, values in plan.VIA_STACKS.items()]
+TILES += [(strap, name, values) for name, values in plan.STRAPS.items()]
+PIN_TYPES = {LAYERS[layer].pin for layer in ("li1", "met1", "met2", "met3", "met4", "met5")}
+
+
+def first_pin(cell):
+    return next(polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) in PIN_TYPES)
+
+
+def delete_pin(cell):
+    cell.remove(first_pin(cell))
+
+
+def move_pin(cell):
+    first_pin(cell).translate(0, 0.5)
+
+
+def shrink_pin(cell):
+    pin = first_pin(cell)
+    (x0, y0), _ = pin.bounding_box()
+    pin.scale(0.3, 0.3, (x0, y0))
+
+
+def move_label(cell):
+    label = cell.labels[0]
+    pin = next(polygon for polygon in cell.polygons
+               if (polygon.layer, polygon.datatype) in PIN_TYPES and polygon.contain(label.origin))
+    _, (x1, _) = pin.bounding_box()
+    label.origin = (x1 + 0.5, label.origin[1])
+
+
+@pytest.mark.parametrize("edit, expected", [
+    (delete_pin, ["label A at .* lies in no .* pin"]),
+    (move_pin, ["pin at .* lies off the drawn "]),
+    (shrink_pin, ["pin at .* holds no .* label", "label A at .* lies in no .* pin"]),
+    (move_label, ["pin at .* holds no .* label", "label A at .* lies in no .* pin"]),
+], ids=lambda value: getattr(value, "__name__", ""))
+@pytest.mark.parametrize("tile, name, values", TILES, ids=[name for _, name, _ in TILES])
+def test_pin_faults(tmp_path, tile, name, values, edit, expected):
+    path = write(tile(*values, name=name), tmp_path)
+    assert connected(path, name) == []
+    damage(path, edit)
+    faults = connected(path, name)
+    for pattern in expected:
+        assert any(re.search(pattern, fault) for fault in faults), (pattern, faults)
+
+
+def test_pin_one_grid_step_past_its_metal_fails(tmp_path):
+    path = write(via_stack("met2", "met3", 1.0, 1.0, name="stack"), tmp_path)
+    damage(path, lambda cell: first_pin(cell).scale(1.005, 1.0, (0, 0)))
+    assert connected(path, "stack") == ["met2 pin at (0.000, 0.000) lies off the drawn met2"]
+
+
+def test_label_one_grid_step_outside_its_pin_fails(tmp_path):
+    # The strap's met1 pin ends 0.5 um along the metal, so a label just past it still lies on met1.
+    path = write(strap("met1", "met2", 0.5, 10.0, name="bar"), tmp_path)
+
+    def place(x):
+        def edit(cell):
+            label = next(label for label in cell.labels if label.layer == 68)
+            label.origin = (x, label.origin[1])
+        return edit
+
+    damage(path, place(0.5))
+    assert connected(path, "bar") == []
+    damage(path, place(0.505))
+    assert connected(path, "bar") == ["met1 pin at (0.000, 0.000) holds no met1 label",
+                                      "met1 label A at (0.505, 0.250) lies in no met1 pin"]
+
+
+def test_pin_of_a_layer_with_no_drawn_shape_fails(tmp_path):
+    path = write(via_stack("met2", "met3", 1.0, 1.0, name="stack"), tmp_path)
+    damage(path, lambda cell: cell.add(gdstk.rectangle((0, 0), (1, 1), layer=71, datatype=16)))
+    assert connected(path, "stack") == ["met4 pin at (0.000, 0.000) lies off the drawn met4"]
+
+
+# Tap and diffusion. A guard ring's tap joins its li1 only through licon1.
+
+LICON = LAYERS["licon1"].drawing
+TAP = LAYERS["tap"].drawing
+
+
+def shapes_on(cell, key):
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == key]
+
+
+def centre_of(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+@pytest.mark.parametrize("name", plan.RINGS)
+def test_ring_with_no_licon_floats(tmp_path, name):
+    path = write(guard_ring(*plan.RINGS[name], name=name), tmp_path)
+    damage(path, lambda cell: cell.remove(*shapes_on(cell, LICON)))
+    faults = connected(path, name)
+    assert len(faults) == 1 and re.fullmatch(r"tap shape at \(\S+, \S+\) is joined to no port", faults[0])
+
+
+@pytest.mark.parametrize("name", plan.RINGS)
+def test_ring_side_cut_off_with_no_licon_floats(tmp_path, name):
+    # The right side's tap is pulled back by one diff spacing from the bottom and
+    # top bands, which own the corners, and its licons are deleted.
+    gap = 0.27
+    path = write(guard_ring(*plan.RINGS[name], name=name), tmp_path)
+    corners = {}
+
+    def edit(cell):
+        side = max(shapes_on(cell, TAP), key=lambda polygon: polygon.bounding_box()[0][0])
+        (x0, y0), (x1, y1) = side.bounding_box()
+        cell.remove(side)
+        cell.add(gdstk.rectangle((x0, y0 + gap), (x1, y1 - gap), layer=TAP[0], datatype=TAP[1]))
+        cell.remove(*[licon for licon in shapes_on(cell, LICON) if centre_of(licon)[0] > x0])
+        corners["side"] = (x0, y0 + gap)
+
+    damage(path, edit)
+    x0, y0 = corners["side"]
+    assert connected(path, name) == [f"tap shape at ({x0:.3f}, {y0:.3f}) is joined to no port"]
+
+
+@pytest.mark.parametrize("name", plan.RINGS)
+def test_ring_with_one_licon_deleted_passes(tmp_path, name):
+    path = write(guard_ring(*plan.RINGS[name], name=name), tmp_path)
+    damage(path, lambda cell: cell.remove(shapes_on(cell, LICON)[0]))
+    assert connected(path, name) == []
+
+
+def diffusion_strip(cell, poly=False, licon=True):
+    """A diff strip 2 um long with li1 and a label over it, and a gate across it if poly."""
+    def box(layer, x0, y0, x1, y1):
+        number, datatype = LAYERS[layer].drawing
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+    box("diff", 0, 0, 2.0, 0.5)
+    box("li1", 0.1, 0.1, 1.9, 0.4)
+    if licon:
+        box("licon1", 0.2, 0.165, 0.37, 0.335)
+    if poly:
+        box("poly", 0.9, -0.2, 1.1, 0.7)
+    number, datatype = LAYERS["li1"].pin
+    cell.add(gdstk.rectangle((0.1, 0.1), (1.9, 0.4), layer=number, datatype=datatype))
+    number, texttype = LAYERS["li1"].label
+    cell.add(gdstk.Label("A", (1.0, 0.25), layer=number, texttype=texttype))
+
+
+def strip_file(tmp_path, **options):
+    cell = gdstk.Cell("strip")
+    diffusion_strip(cell, **options)
+    library = gdstk.Library()
+    library.add(cell)
+    path = tmp_path / "strip.gds"
+    library.write_gds(str(path))
+    return path
+
+
+def test_diffusion_outside_a_device_joins_through_licon(tmp_path):
+    assert connected(strip_file(tmp_path), "strip") == []
+    assert connected(strip_file(tmp_path, licon=False), "strip") == ["diff shape at (0.000, 0.000) is joined to no port"]
+
+
+def test_diffusion_under_a_gate_is_not_read(tmp_path):
+    assert connected(strip_file(tmp_path, poly=True, licon=False), "strip") == []
+    assert connected(strip_file(tmp_path, poly=True), "strip") == []
+
+
+def test_licon_on_nothing_or_under_no_li1_fails(tmp_path):
+    path = strip_file(tmp_path, poly=True)
+    damage(path, lambda cell: cell.add(gdstk.rectangle((3.0, 0.0), (3.17, 0.17), layer=LICON[0], datatype=LICON[1])))
+    damage(path, lambda cell: cell.add(gdstk.rectangle((0.915, 0.5), (1.085, 0.67), layer=LICON[0], datatype=LICON[1])))
+    assert connected(path, "strip") == ["licon1 at (3.085, 0.085) misses tap or diff", "licon1 at (1.000, 0.585) misses li1"]

@@ -10,8 +10,11 @@ import numpy
 from .kit import CUTS, LAYERS, METALS
 
 
-CONDUCTORS = (*METALS, "capm")
+# tap, and diff outside a device, join li1 through licon1; poly and device diffusion do not
+CONDUCTORS = ("tap", "diff", *METALS, "capm")
 LABELS = {LAYERS[layer].label: layer for layer in CONDUCTORS if LAYERS[layer].label}
+PINS = {LAYERS[layer].pin: layer for layer in CONDUCTORS if LAYERS[layer].pin}
+CONTACTS = ("licon1", *(cut.layer for cut in CUTS))
 
 
 class CheckError(Exception):
@@ -30,6 +33,15 @@ def read_cell(path, name):
         if cell.name == name:
             return cell
     raise CheckError(f"{path} holds no cell named {name}")
+
+
+def area(polygons):
+    return sum(polygon.area() for polygon in polygons)
+
+
+def corner(polygon):
+    (x0, y0), _ = polygon.bounding_box()
+    return f"({x0:.3f}, {y0:.3f})"
 
 
 class Sets:
@@ -58,17 +70,27 @@ class Nets(Sets):
     def __init__(self, cell):
         super().__init__()
         self.polygons = []  # (layer name, gdstk polygon)
-        names = {LAYERS[layer].drawing: layer for layer in [*CONDUCTORS, *(cut.layer for cut in CUTS)]}
-        shapes = {}
+        names = {LAYERS[layer].drawing: layer for layer in [*CONDUCTORS, *CONTACTS, "poly"]}
+        shapes, self.pins = {}, []
         for polygon in cell.get_polygons():
-            layer = names.get((polygon.layer, polygon.datatype))
-            if layer:
-                shapes.setdefault(layer, []).append(polygon)
+            key = (polygon.layer, polygon.datatype)
+            if key in names:
+                shapes.setdefault(names[key], []).append(polygon)
+            elif key in PINS:
+                self.pins.append((PINS[key], polygon))
+
+        # a diffusion that poly crosses is a transistor, which this check does not read
+        gates = gdstk.boolean(shapes.get("poly", []), [], "or")
+        diffusions = gdstk.boolean(shapes.get("diff", []), [], "or")
+        crossed = [bool(area(gdstk.boolean(diff, gates, "and"))) for diff in diffusions]
+        self.devices = gates + [diff for diff, device in zip(diffusions, crossed) if device]
+        shapes["diff"] = [diff for diff, device in zip(diffusions, crossed) if not device]
+
         for layer in CONDUCTORS:
             for merged in gdstk.boolean(shapes.get(layer, []), [], "or"):
                 self.polygons.append((layer, merged))
                 self.add()
-        self.cuts = {cut.layer: shapes.get(cut.layer, []) for cut in CUTS}
+        self.cuts = {layer: shapes.get(layer, []) for layer in CONTACTS}
         self.labels = [label for label in cell.get_labels() if self.label_layer(label)]
 
     @staticmethod
@@ -80,31 +102,65 @@ class Nets(Sets):
                 if name == layer and polygon.contain(point)]
 
     def connect(self):
-        """Join shapes through cuts; returns the cuts that miss a metal."""
+        """Join shapes through cuts; returns the cuts that miss a conductor."""
         faults = []
-        for cut in CUTS:
-            for polygon in self.cuts[cut.layer]:
+        for layer in CONTACTS:
+            for polygon in self.cuts[layer]:
                 (x0, y0), (x1, y1) = polygon.bounding_box()
                 centre = ((x0 + x1) / 2, (y0 + y1) / 2)
-                # via3 that lands on capm contacts the top plate, not met3
-                below = self.under("capm", centre) if cut.layer == "via3" else []
-                below = below or self.under(cut.below, centre)
-                above = self.under(cut.above, centre)
-                if not below or not above:
-                    faults.append(f"{cut.layer} at ({centre[0]:.3f}, {centre[1]:.3f}) misses "
-                                  f"{cut.below if not below else cut.above}")
+                if layer == "licon1":
+                    lower, upper = "tap or diff", "li1"
+                    below = self.under("tap", centre) or self.under("diff", centre)
+                else:
+                    cut = next(cut for cut in CUTS if cut.layer == layer)
+                    lower, upper = cut.below, cut.above
+                    # via3 that lands on capm contacts the top plate, not met3
+                    below = self.under("capm", centre) if layer == "via3" else []
+                    below = below or self.under(cut.below, centre)
+                above = self.under(upper, centre)
+
+                # a contact on a gate, a source or a drain joins its li1 to nothing we read
+                on_device = layer == "licon1" and any(device.contain(centre) for device in self.devices)
+                missing = lower if not (below or on_device) else upper if not above else None
+                if missing:
+                    faults.append(f"{layer} at ({centre[0]:.3f}, {centre[1]:.3f}) misses {missing}")
                     continue
                 for index in below + above:
                     self.join(index, above[0])
+        return faults
+
+    def pin_faults(self):
+        """Pins off their layer's drawn shape or without one port name, and labels outside every pin.
+
+        A pin inside one merged shape shares that shape's net with every label inside
+        it, so a pin that passes lies on its label's net.
+        """
+        faults = []
+        for layer, pin in self.pins:
+            drawn = [polygon for name, polygon in self.polygons if name == layer]
+            if area(gdstk.boolean(pin, drawn, "not")):
+                faults.append(f"{layer} pin at {corner(pin)} lies off the drawn {layer}")
+                continue
+            texts = sorted({label.text for label in self.labels
+                            if self.label_layer(label) == layer and pin.contain(label.origin)})
+            if not texts:
+                faults.append(f"{layer} pin at {corner(pin)} holds no {layer} label")
+            elif len(texts) > 1:
+                faults.append(f"{layer} pin at {corner(pin)} holds labels {' and '.join(texts)}")
+        for label in self.labels:
+            layer = self.label_layer(label)
+            if not any(name == layer and pin.contain(label.origin) for name, pin in self.pins):
+                x, y = label.origin
+                faults.append(f"{layer} label {label.text} at ({x:.3f}, {y:.3f}) lies in no {layer} pin")
         return faults
 
 
 def connected(path, name):
     """Faults of connectivity, as lines; an empty list is a pass.
 
-    Every conductor shape must join a port label, and each port name must lie on
-    exactly one net. This stands in for LVS on cells that hold no device, which
-    signoff's lvs does not take.
+    Every conductor shape must join a port label, each port name must lie on
+    exactly one net, and each pin must hold one port name on its own net. This
+    stands in for LVS on cells that hold no device, which signoff's lvs does not take.
     """
     nets = Nets(read_cell(path, name))
     if not nets.polygons:
@@ -129,9 +185,21 @@ def connected(path, name):
         faults.append("two port names share one net")
     for index, (layer, polygon) in enumerate(nets.polygons):
         if nets.find(index) not in labelled:
-            (x0, y0), _ = polygon.bounding_box()
-            faults.append(f"{layer} shape at ({x0:.3f}, {y0:.3f}) is joined to no port")
-    return faults
+            faults.append(f"{layer} shape at {corner(polygon)} is joined to no port")
+    return faults + nets.pin_faults()
+
+
+def pins(path, name):
+    """Faults of the pin shapes alone, as lines; an empty list is a pass.
+
+    Reads any cell, devices and inner nets included, since it asks only that each
+    pin lie inside its layer's drawn shape and hold one port name, and that each
+    port label lie inside a pin.
+    """
+    nets = Nets(read_cell(path, name))
+    if not nets.labels:
+        raise CheckError(f"{name} holds no port label")
+    return nets.pin_faults()
 
 
 RING_LAYERS = ("tap", "li1", "met1")
@@ -229,7 +297,7 @@ def ring(path, name):
     return faults
 
 
-CHECKS = {"connected": connected, "ring": ring}
+CHECKS = {"connected": connected, "pins": pins, "ring": ring}
 
 
 def main(argv=None):

@@ -49,6 +49,8 @@ VREF switches are sized.
 
 `doc/guard_rings.rst` describes the p-tap and n-well rings and our own check that a
 ring is closed in tap, li1 and met1 (`python -m tiles.checks ring GDS CELL`).
+`doc/checks.rst` describes our connectivity check, which stands in for lvs on the via
+stacks, straps and rings, and the pin check that it includes.
 
 The block `cdac8` has its schematic at both unit sizes (`netlist/cdac8_u6.spice`,
 `netlist/cdac8_u8.spice`) and its layout, which `cdac/build.py` assembles from the
