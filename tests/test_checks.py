@@ -60,7 +60,7 @@ def test_two_ports_on_one_net_fail(tmp_path):
 def test_label_off_metal_fails(tmp_path):
     path = write(via_stack("met2", "met3", 1.0, 1.0, name="stack"), tmp_path)
     damage(path, lambda cell: cell.add(gdstk.Label("A", (5.0, 5.0), layer=69, texttype=5)))
-    assert connected(path, "stack") == ["label A at (5.0, 5.0) lies on no met2 shape",
+    assert connected(path, "stack") == ["label A at (5.000, 5.000) lies on no met2 shape",
                                         "met2 label A at (5.000, 5.000) lies in no met2 pin"]
 
 
@@ -263,6 +263,14 @@ def test_diffusion_outside_a_device_joins_through_licon(tmp_path):
 def test_diffusion_under_a_gate_is_not_read(tmp_path):
     assert connected(strip_file(tmp_path, poly=True, licon=False), "strip") == []
     assert connected(strip_file(tmp_path, poly=True), "strip") == []
+
+
+def test_gate_one_grid_step_clear_of_the_diffusion_leaves_it_read(tmp_path):
+    poly = LAYERS["poly"].drawing
+    for top, expected in ((-0.005, ["diff shape at (0.000, 0.000) is joined to no port"]), (0.005, [])):
+        path = strip_file(tmp_path, licon=False)
+        damage(path, lambda cell: cell.add(gdstk.rectangle((0.9, -0.5), (1.1, top), layer=poly[0], datatype=poly[1])))
+        assert connected(path, "strip") == expected
 
 
 def test_licon_on_nothing_or_under_no_li1_fails(tmp_path):

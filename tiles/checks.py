@@ -121,8 +121,8 @@ class Nets(Sets):
 
                 # a contact on a gate, a source or a drain joins its li1 to nothing we read
                 on_device = layer == "licon1" and any(device.contain(centre) for device in self.devices)
-                missing = lower if not (below or on_device) else upper if not above else None
-                if missing:
+                if not (below or on_device) or not above:
+                    missing = upper if below or on_device else lower
                     faults.append(f"{layer} at ({centre[0]:.3f}, {centre[1]:.3f}) misses {missing}")
                     continue
                 for index in below + above:
@@ -174,7 +174,8 @@ def connected(path, name):
         layer = nets.label_layer(label)
         hits = nets.under(layer, label.origin)
         if not hits:
-            faults.append(f"label {label.text} at {label.origin} lies on no {layer} shape")
+            x, y = label.origin
+            faults.append(f"label {label.text} at ({x:.3f}, {y:.3f}) lies on no {layer} shape")
             continue
         owner.setdefault(label.text, set()).add(nets.find(hits[0]))
     for text, roots in sorted(owner.items()):
