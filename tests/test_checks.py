@@ -6,7 +6,8 @@ import pytest
 from cdac import plan
 from cdac.build import Block, cells
 from tiles import guard_ring, strap, via_stack
-from tiles.kit import LAYERS
+from tiles.cell import Cell
+from tiles.kit import LAYERS, METALS
 from tiles.checks import CheckError, connected, main, pins, ring
 
 from conftest import damage, write
@@ -102,11 +103,15 @@ def test_command_line_exit_codes(tmp_path, capsys):
 
 TILES = [(via_stack, name, values) for name, values in plan.VIA_STACKS.items()]
 TILES += [(strap, name, values) for name, values in plan.STRAPS.items()]
-PIN_TYPES = {LAYERS[layer].pin for layer in ("li1", "met1", "met2", "met3", "met4", "met5")}
+PIN_TYPES = [LAYERS[layer].pin for layer in METALS]
+
+
+def shapes_on(cell, *keys):
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) in keys]
 
 
 def first_pin(cell):
-    return next(polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) in PIN_TYPES)
+    return shapes_on(cell, *PIN_TYPES)[0]
 
 
 def delete_pin(cell):
@@ -125,8 +130,7 @@ def shrink_pin(cell):
 
 def move_label(cell):
     label = cell.labels[0]
-    pin = next(polygon for polygon in cell.polygons
-               if (polygon.layer, polygon.datatype) in PIN_TYPES and polygon.contain(label.origin))
+    pin = next(polygon for polygon in shapes_on(cell, *PIN_TYPES) if polygon.contain(label.origin))
     _, (x1, _) = pin.bounding_box()
     label.origin = (x1 + 0.5, label.origin[1])
 
@@ -159,7 +163,7 @@ def test_label_one_grid_step_outside_its_pin_fails(tmp_path):
 
     def place(x):
         def edit(cell):
-            label = next(label for label in cell.labels if label.layer == 68)
+            label = next(label for label in cell.labels if label.layer == LAYERS["met1"].label[0])
             label.origin = (x, label.origin[1])
         return edit
 
@@ -180,10 +184,6 @@ def test_pin_of_a_layer_with_no_drawn_shape_fails(tmp_path):
 
 LICON = LAYERS["licon1"].drawing
 TAP = LAYERS["tap"].drawing
-
-
-def shapes_on(cell, key):
-    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == key]
 
 
 def centre_of(polygon):
@@ -227,32 +227,20 @@ def test_ring_with_one_licon_deleted_passes(tmp_path, name):
     assert connected(path, name) == []
 
 
-def diffusion_strip(cell, poly=False, licon=True):
-    """A diff strip 2 um long with li1 and a label over it, and a gate across it if poly."""
-    def box(layer, x0, y0, x1, y1):
-        number, datatype = LAYERS[layer].drawing
-        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-
-    box("diff", 0, 0, 2.0, 0.5)
-    box("li1", 0.1, 0.1, 1.9, 0.4)
+def strip_file(folder, licon=True, poly=None):
+    """A diff strip 2 um long with li1, a pin and its label over it, and a poly rectangle (nm) if given."""
+    cell = Cell("strip", ("A",))
+    cell.add("diff", 0, 0, 2000, 500)
+    cell.add("li1", 100, 100, 1900, 400)
     if licon:
-        box("licon1", 0.2, 0.165, 0.37, 0.335)
+        cell.add("licon1", 200, 165, 370, 335)
     if poly:
-        box("poly", 0.9, -0.2, 1.1, 0.7)
-    number, datatype = LAYERS["li1"].pin
-    cell.add(gdstk.rectangle((0.1, 0.1), (1.9, 0.4), layer=number, datatype=datatype))
-    number, texttype = LAYERS["li1"].label
-    cell.add(gdstk.Label("A", (1.0, 0.25), layer=number, texttype=texttype))
+        cell.add("poly", *poly)
+    cell.add_pin("A", "li1", 100, 100, 1900, 400)
+    return write(cell, folder)
 
 
-def strip_file(tmp_path, **options):
-    cell = gdstk.Cell("strip")
-    diffusion_strip(cell, **options)
-    library = gdstk.Library()
-    library.add(cell)
-    path = tmp_path / "strip.gds"
-    library.write_gds(str(path))
-    return path
+GATE = (900, -200, 1100, 700)
 
 
 def test_diffusion_outside_a_device_joins_through_licon(tmp_path):
@@ -261,20 +249,17 @@ def test_diffusion_outside_a_device_joins_through_licon(tmp_path):
 
 
 def test_diffusion_under_a_gate_is_not_read(tmp_path):
-    assert connected(strip_file(tmp_path, poly=True, licon=False), "strip") == []
-    assert connected(strip_file(tmp_path, poly=True), "strip") == []
+    assert connected(strip_file(tmp_path, poly=GATE, licon=False), "strip") == []
+    assert connected(strip_file(tmp_path, poly=GATE), "strip") == []
 
 
 def test_gate_one_grid_step_clear_of_the_diffusion_leaves_it_read(tmp_path):
-    poly = LAYERS["poly"].drawing
-    for top, expected in ((-0.005, ["diff shape at (0.000, 0.000) is joined to no port"]), (0.005, [])):
-        path = strip_file(tmp_path, licon=False)
-        damage(path, lambda cell: cell.add(gdstk.rectangle((0.9, -0.5), (1.1, top), layer=poly[0], datatype=poly[1])))
-        assert connected(path, "strip") == expected
+    for top, expected in ((-5, ["diff shape at (0.000, 0.000) is joined to no port"]), (5, [])):
+        assert connected(strip_file(tmp_path, licon=False, poly=(900, -500, 1100, top)), "strip") == expected
 
 
 def test_licon_on_nothing_or_under_no_li1_fails(tmp_path):
-    path = strip_file(tmp_path, poly=True)
+    path = strip_file(tmp_path, poly=GATE)
     damage(path, lambda cell: cell.add(gdstk.rectangle((3.0, 0.0), (3.17, 0.17), layer=LICON[0], datatype=LICON[1])))
     damage(path, lambda cell: cell.add(gdstk.rectangle((0.915, 0.5), (1.085, 0.67), layer=LICON[0], datatype=LICON[1])))
     assert connected(path, "strip") == ["licon1 at (3.085, 0.085) misses tap or diff", "licon1 at (1.000, 0.585) misses li1"]
