@@ -3,8 +3,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 UNITS := u6 u8
 
-.PHONY: all layouts netlist test rings model-bench coupling signoff sample-switch ron clean \
-        settle sampling handoff bits block-figures
+.PHONY: all layouts netlist decks test rings model-bench coupling signoff sample-switch ron clean \
+        settle sampling handoff bits vxx block-figures vxx-time vxx-study
 
 all: layouts
 
@@ -20,6 +20,10 @@ layouts: $(VENV)/installed
 # rewrites the committed schematics from the sizing plan
 netlist: $(VENV)/installed
 	$(PY) -m cdac.schematics
+
+# rewrites the committed V_xx decks
+decks: $(VENV)/installed
+	$(PY) -m cdac.vxx
 
 # our own connectivity check stands in for lvs on cells with no device
 test: all
@@ -49,29 +53,30 @@ model-bench: $(VENV)/installed
 
 # The block's benches on its schematic at both sizes, each log kept in build/bench:
 # settle and sampling at ss -40 C, the hand-off to the MSB trial (review case S1) at
-# ff 85 C and ss -40 C, and each bit's switch settling. signoff sim fails on a
-# missed row.
+# ff 85 C and ss -40 C, each bit's switch settling, and the V_xx codes at three
+# corners. No mismatch sample is run. signoff sim fails on a missed row.
 CORNERS_settle := ss_m40
 CORNERS_sampling := ss_m40
 CORNERS_handoff := ff_85,ss_m40
 CORNERS_bits := ss_m40
-settle sampling handoff bits: $(VENV)/installed
+CORNERS_vxx := tt_27,ss_m40,ff_85
+settle sampling handoff bits vxx: $(VENV)/installed
 	mkdir -p build/bench
 	status=0; \
 	for unit in $(UNITS); do \
-	  signoff sim signoff/cdac.toml $@ --schematic --corner $(CORNERS_$@) -D unit=$$unit \
-	    > build/bench/$@_$$unit.log 2>&1 || status=1; \
+	  signoff sim signoff/cdac.toml $@ --schematic --corner $(CORNERS_$@) --samples 0 -D unit=$$unit \
+	    --out build/bench/$@_$$unit > build/bench/$@_$$unit.log 2>&1 || status=1; \
 	  cat build/bench/$@_$$unit.log; \
 	done; \
 	exit $$status
 
-# The settle and sampling figures of both sizes, for make test. A figure that is
-# not printed fails here, and a missed row does not, because signoff run judges
+# The settle, sampling and V_xx figures of both sizes, for make test. A figure that
+# is not printed fails here, and a missed row does not, because signoff run judges
 # the rows.
-FIGURES := settle:msb_settle_ns sampling:sampling_error_lsb
+FIGURES := settle:msb_settle_ns sampling:sampling_error_lsb vxx:inl_lsb vxx:inl_error_lsb
 block-figures: $(VENV)/installed
-	rm -f build/bench/settle_*.log build/bench/sampling_*.log
-	-$(MAKE) --no-print-directory -k settle sampling
+	rm -f build/bench/settle_*.log build/bench/sampling_*.log build/bench/vxx_*.log
+	-$(MAKE) --no-print-directory -k settle sampling vxx
 	for pair in $(FIGURES); do \
 	  bench=$${pair%%:*}; figure=$${pair#*:}; \
 	  for unit in $(UNITS); do \
@@ -97,6 +102,24 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Run time of one extracted vxx run at tt 27 C on one thread, for each size. Each
+# line of build/bench/vxx_time.txt holds the date, the size and ngspice's elapsed time.
+vxx-time: all
+	mkdir -p build/bench
+	for unit in $(UNITS); do \
+	  signoff sim signoff/cdac.toml vxx --corner tt_27 --samples 0 -D unit=$$unit \
+	    --out build/bench/vxx_time_$$unit > build/bench/vxx_time_$$unit.log 2>&1; \
+	  run=build/bench/vxx_time_$$unit/spec/vxx/tt_27; \
+	  test -f $$run/run.sp || { echo "no vxx run for $$unit"; exit 1; }; \
+	  printf 'set num_threads=1\n' > $$run/.spiceinit; \
+	  seconds=$$(cd $$run && OMP_NUM_THREADS=1 /usr/bin/time -f %e ngspice -b run.sp 2>&1 >/dev/null | tail -1); \
+	  echo "$$(date -u +%F) $$unit $$seconds s" | tee -a build/bench/vxx_time.txt; \
+	done
+
+# reltol ten times tighter, and a late read for the settling residue (doc/vxx.rst)
+vxx-study: all
+	$(PY) benches/vxx_study.py
 
 # VIN switch sampling near 1 V at ss -40 C (row S2 of doc/design_review.rst)
 STUDY := build/study/sample_switch

@@ -7,7 +7,7 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
-from cdac import model, plan, spice
+from cdac import model, plan, spice, vxx
 from cdac.measure import MeasureError, model_error, read_printed, run_ngspice
 from tiles import mim_capacitance
 
@@ -70,6 +70,23 @@ def modelled(array, vref):
     return [float(value) for value in model.transfer(array, vref)]
 
 
+def linearity(array, simulated, vref):
+    """The vxx bench's figures of a simulated transfer on the vxx codes, the general formula
+    taking alpha and Cs/C from the array."""
+    if (len(array.lsb), len(array.msb)) != (vxx.SPLIT, vxx.BITS - vxx.SPLIT):
+        return f"no vxx figures, which need {vxx.SPLIT} bits on each side"
+    unit = float(array.lsb[0])
+    volts = {code: simulated[code] for code in vxx.DECKS["vxx"][0]}
+    steps = tuple(simulated[2 ** bit] - simulated[0] for bit in range(array.bits))
+    netlist = vxx.Netlist(float(array.cp_mid), unit, unit, float(array.cs), steps)
+    result = vxx.figures(volts, vref, netlist)
+    (inl_code, inl), (dnl_code, dnl) = result.measured.worst_inl, result.measured.worst_dnl
+    error_code, error = vxx.prediction_error(result.measured, result.predicted()["general"])
+    return (f"vxx codes, INL {inl:+.5f} LSB at code {inl_code}, DNL {dnl:+.5f} LSB at step {dnl_code}, "
+            f"general formula off by {error:+.5f} LSB at code {error_code}, "
+            f"corrected INL {result.corrected.worst_inl[1]:+.5f} LSB")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/bench/model")))
@@ -89,8 +106,10 @@ def main(argv=None):
             print("array of the sizing plan, u6 units")
         for name, case in CASES.items():
             array = model.perturbed(base, **case)
-            error, code = model_error(modelled(array, args.vref), simulate(name, array, args.vref, args.dir))
+            simulated = simulate(name, array, args.vref, args.dir)
+            error, code = model_error(modelled(array, args.vref), simulated)
             print(f"{name}: largest error {error:.3e} at code {code}")
+            print(f"{name}: {linearity(array, simulated, args.vref)}")
             worst = max(worst, error)
     except (OSError, MeasureError, model.ModelError, spice.NetlistError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

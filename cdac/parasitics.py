@@ -1,7 +1,7 @@
 """Alpha of the extracted block, its parts and the block's coupling report."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from tiles.mim import mim_capacitance
@@ -56,6 +56,8 @@ class Block:
     fixed: dict
     controls: dict
     devices: dict
+    # the netlist's net of each node
+    nets: dict = field(default_factory=lambda: {MID: MID, TOP: TOP})
 
 
 @dataclass(frozen=True)
@@ -87,7 +89,7 @@ class Figures:
     @property
     def expected_mid(self):
         """MID's total capacitance by the netlist: MIM at the corner, every capacitor, the device."""
-        return sum(self.block.report.nodes[MID].values()) + self.cp_device
+        return sum(self.block.report.nodes[self.block.nets[MID]].values()) + self.cp_device
 
     def held(self, node):
         """The node's capacitance to nets that hold still. A control net counts once in the
@@ -125,23 +127,27 @@ def neighbours(couplings, node):
             yield next(iter(pair - {node})), value
 
 
-def read_block(text, cell, cap, vdd, vref, bits=BITS, **units):
-    """The Block of cell in an extracted netlist, at the kit's cap corner (nom, low, high).
-    units go to coupling.group (lsb_units, msb_units, cs_units)."""
+def read_block(text, cell, cap, vdd, vref, bits=BITS, mid=MID, **units):
+    """The Block of cell in an extracted netlist, at the kit's cap corner (nom, low, high),
+    with the LSB-side node on the net mid. units go to coupling.group (lsb_units,
+    msb_units, cs_units)."""
     if cap not in CAP_SETTINGS.values():
         raise ParasiticsError(f"the cap corner must be one of {', '.join(CAP_SETTINGS.values())}, not {cap!r}")
     found_units, found = coupling.read_elements(text, cell, cap)
     bit_nets = {net.upper() for net in bits}
     nets = {net for pair in found.couplings for net in pair} | {net for unit in found_units for net in unit[:2]}
-    if MID not in nets:
-        raise ParasiticsError(f"{cell} has no net {MID}")
+    names = {MID: mid.upper(), TOP: TOP}
+    if names[MID] == TOP:
+        raise ParasiticsError(f"the LSB-side node of {cell} is {TOP} itself")
+    if names[MID] not in nets:
+        raise ParasiticsError(f"{cell} has no net {names[MID]}")
     moving = coupling.control_nets(nets, vdd, vref)
-    report = coupling.group(found_units, found.couplings, bits, controls=moving, **units)
+    report = coupling.group(found_units, found.couplings, bits, mid=names[MID], controls=moving, **units)
 
     fixed, controls = {MID: {}, TOP: {}}, {MID: {}, TOP: {}}
     for node in (MID, TOP):
-        other = TOP if node == MID else MID
-        for net, value in neighbours(found.couplings, node):
+        other = names[TOP if node == MID else MID]
+        for net, value in neighbours(found.couplings, names[node]):
             if net in moving:
                 controls[node][net] = (value, moving[net][1])
             elif FIXED.fullmatch(net) or net in found.grounded:
@@ -154,15 +160,18 @@ def read_block(text, cell, cap, vdd, vref, bits=BITS, **units):
     if len(sizes) != 1:
         raise ParasiticsError(f"the active units of {cell} come in {len(sizes)} shapes, not one")
     cu = mim_capacitance(*sizes.pop(), cap)[0]
-    return Block(cell, cap, report, cu, fixed, controls, terminals(found.transistors))
+    return Block(cell, cap, report, cu, fixed, controls, terminals(found.transistors, names), names)
 
 
-def terminals(transistors):
-    """(transistor, terminal) of every drain or source on MID and TOP, by node."""
+def terminals(transistors, names=None):
+    """(transistor, terminal) of every drain or source on MID and TOP, by node; names
+    gives each node's net where it differs from the node's own name."""
+    names = {MID: MID, TOP: TOP, **(names or {})}
     found = {MID: [], TOP: []}
     for device in transistors:
         name = "/".join(device.path)
-        for node in (MID, TOP):
+        for role in (MID, TOP):
+            node = names[role]
             if node in (device.gate, device.body) or (device.drain == node and device.source == node):
                 raise ParasiticsError(f"line {device.line}: {name} has its gate, body or both ends on {node}; "
                                       "only a drain or a source on it can be weighed")
@@ -171,7 +180,7 @@ def terminals(transistors):
                     spice.single(device.line, name, device.params)
                 except spice.NetlistError as error:
                     raise ParasiticsError(str(error)) from None
-                found[node].append((device, "drain" if device.drain == node else "source"))
+                found[role].append((device, "drain" if device.drain == node else "source"))
     return {node: tuple(entries) for node, entries in found.items()}
 
 
@@ -217,16 +226,18 @@ def vector(device, quantity):
     return f"@m.{path}.m{device.model}[{quantity}]"
 
 
-def op_deck(cell, ports, devices, header, vdd, vref):
-    """The operating point of cell: RST low, plates on VSS, TOP and MID held at VCM, with an
-    AC source on MID. Prints each device's capacitance on its node and MID's AC total."""
+def op_deck(cell, ports, devices, header, vdd, vref, mid=MID):
+    """The operating point of cell: RST low, plates on VSS, TOP and MID (the port mid)
+    held at VCM, with an AC source on MID. Prints each device's capacitance on its node
+    and MID's AC total."""
     levels = {"vdd": vdd, "vref": vref, "vcm": VCM, "zero": 0.0}
     lines = [f"* parasitics bench: operating point of {cell} with MID at {VCM:g} V, written by cdac/parasitics.py",
              f'.include "{header}"', '.include "probe.spice"',
              f"xdut {' '.join(f'p{index}' for index in range(len(ports)))} {cell}"]
     for index, port in enumerate(ports):
-        name = "vmid" if port == MID else f"v{index}"
-        lines.append(f"{name} p{index} 0 dc {port_level(port, levels):g}" + " ac 1" * (port == MID))
+        level = VCM if port == mid else port_level(port, levels)
+        name = "vmid" if port == mid else f"v{index}"
+        lines.append(f"{name} p{index} 0 dc {level:g}" + " ac 1" * (port == mid))
     lines += [".control", "op"]
     for index, (device, terminal) in enumerate(devices):
         lines.append(f"let cdev{index} = " + " + ".join(vector(device, quantity)
@@ -237,23 +248,24 @@ def op_deck(cell, ports, devices, header, vdd, vref):
     return "\n".join(lines) + "\n"
 
 
-def measure(netlist, header, folder, cell, cap, vdd, vref, bits=BITS, **units):
-    """Figures of cell in the extracted netlist at the corner of header, worked in folder."""
+def measure(netlist, header, folder, cell, cap, vdd, vref, bits=BITS, mid=MID, **units):
+    """Figures of cell in the extracted netlist at the corner of header, worked in folder,
+    with the LSB-side node on the net mid."""
     netlist, header, folder = Path(netlist), Path(header), Path(folder)
     for label, path in (("netlist", netlist), ("header", header)):
         if not path.is_file():
             raise ParasiticsError(f"the {label} {path} does not exist")
     text = netlist.read_text()
-    block = read_block(text, cell, cap, vdd, vref, bits, **units)
+    block = read_block(text, cell, cap, vdd, vref, bits, mid, **units)
 
     # Magic leaves the reset nfet's junction and overlap capacitance on the device, so
     # that part comes from the operating point, with MID brought out as a port and held.
     folder.mkdir(parents=True, exist_ok=True)
-    probe, ports = probe_netlist(text, cell, (TOP, MID), netlist)
+    probe, ports = probe_netlist(text, cell, (TOP, block.nets[MID]), netlist)
     (folder / "probe.spice").write_text(probe)
     devices = [(node, *entry) for node in (MID, TOP) for entry in block.devices[node]]
     (folder / "parasitics.sp").write_text(op_deck(cell, ports, [entry[1:] for entry in devices], header.resolve(),
-                                                  vdd, vref))
+                                                  vdd, vref, block.nets[MID]))
     log = run_ngspice(folder, "parasitics.sp")
 
     # device part by node

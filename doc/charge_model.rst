@@ -4,7 +4,8 @@ Charge model of the split array
 ``cdac/model.py`` holds the charge model of a split binary array, as derived in
 "Analysis, Testing and Calibration of Charge Distribution SAR ADC Architecture with
 Split Capacitor", sections 3 to 6. The block's sizing plan reads Cs from it, and the
-vxx bench will use it to predict the INL from the extracted alpha.
+vxx bench's prediction of the INL from the extracted alpha and Cs/C is held to it
+(``doc/vxx.rst``).
 
 Equations
 ---------

@@ -37,8 +37,11 @@ Plan review
        step of -1.00 LSB from 3 to 4. The largest \|DNL\| under the fault is +1.13
        LSB, at step 7 to 8. The code sets and their INL and DNL are in
        ``cdac/codes.py`` with their tests. The lsb_4c fault fails lvs of cdac8 in
-       both signoff runs. The vxx bench that judges the inl and dnl rows is not
-       built yet.
+       both signoff runs. The lsb_4c_inl fault plants the same unit in the plan's
+       map, so lvs passes, and the vxx bench fails the inl row at all nine corners
+       (0.81 LSB on u6, 0.82 LSB on u8). ``tests/test_vxx.py`` runs the bench on it
+       at tt 27 C: INL -0.809 LSB at code 4 and a step of -1.001 LSB from 3 to 4
+       (``doc/vxx.rst``).
    * - R2
      - With every bottom plate sampling and VCM = 0.9 V, MID swings from -0.26 V to
        1.96 V in a conversion, and the reset nfet leaks about 12 nA per um at ff 85 C.
@@ -60,8 +63,9 @@ Plan review
        to MID's wiring from an operating point of the extracted block, and an AC
        run checks the total. It prints the MID-to-TOP capacitance and each bit's
        weight error, which ``tests/test_parasitics.py`` holds to 0.05 LSB. The u6
-       block reads 0.054 LSB and stays a listed miss. The inl_prediction row is
-       not built yet.
+       block reads 0.054 LSB and stays a listed miss. The vxx post script reads
+       alpha the same way for the inl_prediction row, which both signoff runs
+       meet (0.089 LSB on u6 and 0.059 LSB on u8 at worst, ``doc/vxx.rst``).
    * - R4
      - Magic does not let capm shield met4 from met3, so a 1 um met4 strap across a
        6 um plate adds 1.4 fF to that unit. A strap over bit 7 and none over bit 6
@@ -79,8 +83,8 @@ Plan review
        1.00 and 1.45 fF by hand from Magic's 84.03 aF/um2 and 70.52 aF/um. Its
        weight error moves from -0.007 to +0.168 LSB on u6 and from -0.002 to
        +0.147 LSB on u8, and the coupling report fails it. The same case on the
-       array alone is in ``tests/test_array_coupling.py``. The dnl row is not
-       built yet.
+       array alone is in ``tests/test_array_coupling.py``. The dnl row reads at
+       most 0.022 LSB on u6 and 0.094 LSB on u8 over the nine corners.
    * - R5
      - A 0.5 um met2 route of an LSB-side bit under Cs couples about 0.9 fF into TOP,
        which moves that bit by 0.19 LSB on u6.
@@ -103,8 +107,8 @@ Plan review
      - Both signoff runs in ``.ci/run`` (cdac-u6 and cdac-u8) pass drc, lvs and pex
        on the unit tile and on the block at their variant's size. Alpha at ff is
        0.141 on u6 and 0.126 on u8 (``doc/parasitics.rst``), under the row's 0.5 and
-       above the plan's budgets of 0.12 and 0.09. The inl rows that close the
-       budget are not built yet.
+       above the plan's budgets of 0.12 and 0.09. The largest \|INL\| over the nine
+       corners is 0.028 LSB on u6 and 0.086 LSB on u8 (``doc/vxx.rst``).
    * - R7
      - The cap corners move density and edge bias together, so a 6 um unit is +15%
        and -14%, not 11%. Alpha at ff is 1.16 times typical, and the INL row fails
@@ -121,8 +125,10 @@ Plan review
      - high
      - The prediction and correction figures come from the vxx run's post script, one
        extracted short vxx run is budgeted at 15 s, and CI has a 2-core budget.
-     - The run times of each landing are recorded in its closing note. The benches
-       are not built yet.
+     - One extracted vxx run takes 12.7 s on u6 and 13.4 s on u8 on one thread
+       (``make vxx-time``), and its post script gives the prediction and correction
+       figures with one operating point of its own. The run times of each landing
+       are recorded in its closing note.
    * - R9
      - One committed LEF cannot match both variants' geometry, and one Verilog-A model
        cannot carry both variants' weights.
@@ -203,7 +209,73 @@ Second reading
      - Alpha for the correction is taken from the end points of the same run,
        alpha = ((V_255 - V_0)/(V_01 - V_0) - 255)/15, in which beta and the reset
        offset cancel. The paper's own method stays in the charge model's tests.
-     - not built yet (the vxx post script and its test with a TOP parasitic)
+     - ``benches/vxx.py`` takes alpha from the end points for the inl_corrected
+       row. In ``tests/test_vxx.py`` 40 fF from TOP to ground on the schematic
+       raises the reading of section 4.4 from 0.031 to 0.560 and leaves the
+       end-point alpha at 0.0094 and 0.0095 and the corrected INL at 0.013 and
+       0.012 LSB. On the extracted block the two readings are 0.95 and 0.026 (u6)
+       at tt 27 C.
+
+Third reading
+-------------
+
+A third reading, of the specification, the plan and the work items for the linearity
+benches, the conversion and the views, raised seven cases (T1 to T7 in the plan's
+review). The four below belong to the vxx bench. T2 and T7 come with the conversion
+bench and T6 with the LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - On the extracted u6 block Eq. 22 with alpha alone predicts an INL of about
+       +0.1 LSB where the run reads -0.026 LSB, an error near the 0.1 LSB row,
+       because other couplings of the netlist cancel most of alpha.
+     - high
+     - The inl_prediction figure takes alpha and Cs/C from the run's netlist, and
+       the errors of Eq. 22 with alpha alone and of the charge model with every
+       extracted capacitance are printed beside it.
+     - ``benches/vxx.py`` prints all three in every nominal run. On u6 they are at
+       most 0.089, 0.112 and 0.017 LSB over the nine corners, and on u8 0.059,
+       0.032 and 0.010 LSB (``doc/vxx.rst``). ``tests/test_vxx.py`` runs the bench
+       at tt 27 C on both sizes and prints them side by side. The general formula
+       solves the charge equations with Cs/C, because Eq. 22 with Cs/C written in
+       only divides alpha.
+   * - T3
+     - With Cs's top plate shorted to TOP, MID merges into TOP and the netlist has
+       no net MID. A post script that looks MID up by name crashes, and a crash
+       catches no fault.
+     - high
+     - The post script finds the LSB-side node as the net of the bit 0 to 3 units'
+       top plates. Where that is TOP it prints the linearity figures, no
+       prediction, and exits 0.
+     - The cs_short_inl fault fails the inl row at all nine corners of both signoff
+       runs (112.7 LSB). ``tests/test_vxx.py`` runs the bench under it at tt
+       27 C and finds the merged node and no prediction.
+   * - T4
+     - At ngspice's default reltol of 1e-3 the floating nodes drift by about
+       0.02 LSB, and a PWL written to five digits put two points at one time.
+     - medium
+     - The deck sets reltol 1e-5 and writes every time in whole picoseconds.
+     - ``make vxx-study`` runs the bench beside a copy at reltol 1e-6 at three
+       corners on both sizes: no figure moves by more than 0.0005 LSB, and the
+       target fails past 0.005 LSB. ``tests/test_vxx.py`` checks that every PWL's
+       times rise.
+   * - T5
+     - At about 30 s per 74-code run, the vxx runs of two variants take far more
+       than CI's 60 minutes on a small machine.
+     - medium
+     - One transient per code from its own operating point, 20 ns read after the
+       DP edge, and a run time recorded by a make target.
+     - ``make vxx-time``: 12.7 s on u6 and 13.4 s on u8 on one thread, against
+       the plan's 15 s. The read time and its residue of 0.0002 LSB at ss -40 C
+       are in ``doc/vxx.rst``.
 
 Notes on the second reading
 ---------------------------

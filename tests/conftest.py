@@ -10,19 +10,33 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 
-def extracted_copy(folder, cell, unit="u6", patch=None, edit=None):
-    """A copy of the project in folder with patch applied and edit(copy) run, built, and
-    the netlist of cell that signoff extracts there."""
+def project_copy(folder, unit="u6", patch=None, edit=None):
+    """A copy of the project in folder with patch applied and edit(copy) run, and its
+    layouts built. The copy's benches run with the project's own venv."""
     if not shutil.which("signoff"):
         pytest.fail("signoff is not on PATH")
     copy = folder / "project"
-    for name in ("tiles", "cdac", "signoff", "netlist"):
+    for name in ("tiles", "cdac", "signoff", "netlist", "benches"):
         shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "build").mkdir()
+    (copy / "build" / "venv").symlink_to(ROOT / "build" / "venv")
     if patch:
         subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     if edit:
         edit(copy)
     subprocess.run([sys.executable, "-m", "cdac.build", unit], cwd=copy, check=True, capture_output=True)
+    return copy
+
+
+def regenerate_schematics(copy):
+    """The copy's netlist/ written again from its plan, as make netlist does."""
+    subprocess.run([sys.executable, "-m", "cdac.schematics"], cwd=copy, check=True, capture_output=True)
+
+
+def extracted_copy(folder, cell, unit="u6", patch=None, edit=None):
+    """A copy of the project as project_copy makes it, and the netlist of cell that
+    signoff extracts there."""
+    copy = project_copy(folder, unit, patch, edit)
     run = subprocess.run(["signoff", "extract", "signoff/cdac.toml", cell, "-D", f"unit={unit}"],
                          cwd=copy, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -57,16 +71,17 @@ def signoff_checks(folder, cells, checks):
     return run.stdout + run.stderr
 
 
-def signoff_sim(bench, corners, out, unit="u6"):
-    """Run folders by corner of one bench of signoff/cdac.toml on cdac8's schematic.
+def signoff_sim(bench, corners, out, unit="u6", schematic=True, root=ROOT, config="signoff/cdac.toml"):
+    """Run folders by corner of one bench on cdac8's schematic, or on its extracted
+    netlist, with no mismatch sample.
 
     signoff sim also exits 1 when a figure misses its row, so the caller judges the
     run by the figures it reads from the folders.
     """
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", "signoff/cdac.toml", bench, "--schematic", "--corner", ",".join(corners),
-               "-D", f"unit={unit}", "--out", str(out)]
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    command = ["signoff", "sim", config, bench, *(["--schematic"] if schematic else []),
+               "--corner", ",".join(corners), "--samples", "0", "-D", f"unit={unit}", "--out", str(out)]
+    run = subprocess.run(command, cwd=root, capture_output=True, text=True)
     print(run.stdout + run.stderr)
     return {corner: Path(out) / "spec" / bench / corner for corner in corners}

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -210,3 +211,17 @@ def test_bench_with_a_broken_deck_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench, "deck", lambda *args: "* broken deck\nx1 a b nosuch\n.end\n")
     assert bench.main(["--dir", str(tmp_path)]) == 1
     assert "model bench failed" in capsys.readouterr().err
+
+
+def test_bench_prints_the_vxx_figures_of_each_case(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert bench.main(["--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    found = re.search(r"^alpha_0p5: vxx codes, INL (\S+) LSB at code (\d+), .* general formula off by (\S+) LSB",
+                      out, re.MULTILINE)
+    assert found, out
+
+    # Eq. 22 at code 240 with alpha 0.5: 255 (240 + 15 alpha)/(255 + 15 alpha) - 240
+    assert float(found.group(1)) == pytest.approx(255 * 247.5 / 262.5 - 240, abs=2e-4)
+    assert int(found.group(2)) == 240
+    assert abs(float(found.group(3))) < 1e-3

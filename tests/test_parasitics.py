@@ -347,6 +347,29 @@ def test_small_case_at_tt(tmp_path):
     assert abs(figures.measured_mid - figures.expected_mid) <= CLOSURE
 
 
+def test_lsb_side_node_under_another_name(tmp_path):
+    text = re.sub(r"\bMID\b", "LSBN", CASE.read_text())
+    renamed = parasitics.read_block(text, CELL, "nom", VDD, VREF, mid="LSBN", **SMALL)
+    plain = read()
+    assert renamed.nets == {MID: "LSBN", TOP: TOP} and plain.nets == {MID: MID, TOP: TOP}
+    assert femto(renamed.fixed) == femto(plain.fixed)
+    assert femto(renamed.report.cs_extra) == femto(plain.report.cs_extra)
+    assert [(device.path, terminal) for device, terminal in renamed.devices[MID]] == \
+        [(device.path, terminal) for device, terminal in plain.devices[MID]]
+
+    netlist = tmp_path / "renamed.spice"
+    netlist.write_text(text)
+    figures = parasitics.measure(netlist, kit_header(tmp_path), tmp_path / "run", CELL, "nom", VDD, VREF,
+                                 mid="LSBN", **SMALL)
+    (tmp_path / "plain").mkdir()
+    assert femto(figures.cp) == pytest.approx(femto(measure(tmp_path / "plain").cp), rel=1e-9)
+
+    with pytest.raises(ParasiticsError, match="no net MID"):
+        parasitics.read_block(text, CELL, "nom", VDD, VREF, **SMALL)
+    with pytest.raises(ParasiticsError, match="TOP itself"):
+        parasitics.read_block(CASE.read_text(), CELL, "nom", VDD, VREF, mid="TOP", **SMALL)
+
+
 # The AC total of MID holds the simulator's MIM units at the header's cap corner, so
 # a cap setting that differs from the header's misses by about 15% of 4 units.
 @pytest.mark.parametrize("section, cap, passes", [("ll", "low", True), ("hh", "high", True), ("ll", "nom", False)])

@@ -56,9 +56,14 @@ The block `cdac8` has its schematic at both unit sizes (`netlist/cdac8_u6.spice`
 `netlist/cdac8_u8.spice`) and its layout, which `cdac/build.py` assembles from the
 array, a switch slice per bit and the reset, placed unchanged, with the routing and
 three p-tap guard rings added. `signoff run` signs it off at both sizes in drc, lvs
-and pex, and simulates the settle, sampling and model benches on its extracted
-netlist. `doc/cdac8.rst` gives its floorplan, area, switch sizes, the figures of the
-schematic and of the extracted layout, and the rules it is driven by.
+and pex, and simulates the settle, sampling, parasitics, model and vxx benches on its
+extracted netlist. `doc/cdac8.rst` gives its floorplan, area, switch sizes, the
+figures of the schematic and of the extracted layout, and the rules it is driven by.
+
+The vxx bench (`benches/vxx.sp`, written by `cdac/vxx.py`, with the post script
+`benches/vxx.py`) reads V(TOP) at the 74 carry and end codes, each after its own
+reset, and gives the INL, DNL, missing-code, INL-prediction and corrected-INL rows.
+`doc/vxx.rst` describes it and gives its figures at every corner on both sizes.
 `signoff/pending` lists every row and part of the specification that is still open.
 
 ## Set-up
@@ -69,24 +74,30 @@ and KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signof
 ```
 make          # Python packages into build/venv, every layout into build/UNIT/gds
 make test     # the tests, the model bench, our connectivity check on every via stack, strap
-              # and guard ring, the ring check on every guard ring, then the settle and
-              # sampling figures of the block's schematic at both sizes
+              # and guard ring, the ring check on every guard ring, then the settle,
+              # sampling and vxx figures of the block's schematic at both sizes
 ```
 
 `make netlist` rewrites the committed schematics under `netlist/` from the sizing
-plan, and `make rings` runs the ring check alone on the rings already built. `make
+plan, `make decks` the V_xx deck, and `make rings` runs the ring check alone on the rings already built. `make
 coupling` extracts the block's array at both sizes and prints its coupling report,
 `make ron` extracts both transmission gates and writes their on-resistance table
 (`doc/tgate_ron.rst`), and `make sample-switch` runs the schematic-level sampling
-study of `doc/design_review.rst`. `make settle`, `make sampling`, `make handoff` and
-`make bits` run the block's benches on its schematic at both sizes through `signoff
-sim`: the MSB and carry settling, the sampling error after 100 ns, TOP and MID through
-the hand-off to the MSB trial at ff 85 C and ss -40 C, and each bit's switch settling.
+study of `doc/design_review.rst`. `make settle`, `make sampling`, `make handoff`,
+`make bits` and `make vxx` run the block's benches on its schematic at both sizes
+through `signoff sim`: the MSB and carry settling, the sampling error after 100 ns,
+TOP and MID through the hand-off to the MSB trial at ff 85 C and ss -40 C, each bit's
+switch settling, and the V_xx codes at tt 27 C, ss -40 C and ff 85 C. `make
+vxx-time` records the run time of one extracted vxx run on one thread in
+`build/bench/vxx_time.txt`, and `make vxx-study` runs the vxx bench beside a copy at
+a tenfold tighter reltol and one with a late read (`doc/vxx.rst`).
 The tests call `signoff extract` on the array, the block and
 the smaller transmission gate, also on copies that carry a planted case
 (`tests/cases/`, `tests/faults/`), `signoff run --only drc` on transistor tiles placed
 inside guard rings, `signoff run --only drc,lvs` on the six switch slices that only the
-block uses, and `signoff sim` on the block's schematic and its parasitics bench. `make` installs gdstk, numpy, sympy and pytest from PyPI.
+block uses, and `signoff sim` on the block's schematic, its parasitics bench, and the
+vxx bench on the extracted block and on copies that carry the two INL faults. `make`
+installs gdstk, numpy, sympy and pytest from PyPI.
 jinja2 (extra `datasheet`) is declared in `pyproject.toml` and joins the install
 when the datasheet writer that imports it is built.
 
