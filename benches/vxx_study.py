@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Tolerance and read-time study of the vxx bench on the extracted block.
-
-The bench runs beside two copies of its deck, one at a tenfold tighter reltol and
-one that reads V(TOP) 100 ns after the DP rise. The first must move no figure by
-more than 0.005 LSB; the second gives the settling residue at the bench's read time.
-"""
+"""Tolerance and read-time study of the vxx bench on the extracted block."""
 
 import argparse
 import subprocess
@@ -17,6 +12,9 @@ from cdac.measure import MeasureError
 
 CORNERS = "ss_m40,tt_27,ff_85"
 UNITS = ("u6", "u8")
+
+# The tighter reltol must move no figure by more than this (LSB). The late read only
+# reports the settling residue at the bench's read time.
 LIMIT = 0.005
 FIGURES = ("inl_lsb", "dnl_lsb", "inl_corrected_lsb", "inl_error_lsb", "inl_error_alpha_lsb", "inl_error_model_lsb")
 STUDIES = {
