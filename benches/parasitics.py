@@ -7,24 +7,17 @@ import sys
 from pathlib import Path
 
 from cdac import parasitics
+from cdac.measure import require_options, signoff_options
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--cap", default=os.environ.get("SIGNOFF_CAP"),
-                        help="the corner's cap setting as signoff words it: typ, low or high")
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--vref", type=float, default=os.environ.get("SIGNOFF_VREF"))
+    signoff_options(parser, netlist=Path, header=Path, dir=Path, cap=str, vdd=float, vref=float)
     parser.add_argument("--cell", default="cdac8")
     args = parser.parse_args(argv)
 
     try:
-        missing = [name for name in ("netlist", "header", "dir", "cap", "vdd", "vref") if getattr(args, name) is None]
-        if missing:
-            raise parasitics.ParasiticsError(f"give --{', --'.join(missing)}, or run under signoff")
+        require_options(args, ("netlist", "header", "dir", "cap", "vdd", "vref"))
         # A mismatch sample moves every MIM unit, which the netlist's sum can't follow
         if os.environ.get("SIGNOFF_SEED"):
             raise parasitics.ParasiticsError("the bench reads nominal units, so it takes no mismatch sample")

@@ -2,31 +2,23 @@
 """V_xx bench post script: linearity, prediction and correction figures of one run."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from cdac import parasitics, vxx
+from cdac.measure import require_options, signoff_options
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--cap", default=os.environ.get("SIGNOFF_CAP"),
-                        help="the corner's cap setting as signoff words it: typ, low or high")
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--vref", type=float, default=os.environ.get("SIGNOFF_VREF"))
-    parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"))
+    signoff_options(parser, dir=Path, netlist=Path, cap=str, vdd=float, vref=float, seed=str)
     parser.add_argument("--deck", default="vxx", choices=sorted(vxx.DECKS))
     parser.add_argument("--cell", default="cdac8")
     args = parser.parse_args(argv)
 
     notes = []
     try:
-        missing = [name for name in ("dir", "netlist", "cap", "vdd", "vref") if getattr(args, name) is None]
-        if missing:
-            raise vxx.MeasureError(f"give --{', --'.join(missing)}, or run under signoff")
+        require_options(args, ("dir", "netlist", "cap", "vdd", "vref"))
         volts = vxx.read_volts((args.dir / "run.log").read_text(), vxx.DECKS[args.deck][0])
 
         # The prediction reads nominal units from the netlist, which a mismatch sample has left.

@@ -135,6 +135,19 @@ def model_error(model, simulated):
     return worst, worst_code
 
 
+def signoff_options(parser, **kinds):
+    """An option --NAME of each given type, read from signoff's SIGNOFF_NAME by default."""
+    for name, kind in kinds.items():
+        parser.add_argument(f"--{name}", type=kind, default=os.environ.get(f"SIGNOFF_{name.upper()}"))
+
+
+def require_options(args, names):
+    """Raise naming every option of names that is still unset."""
+    missing = [name for name in names if getattr(args, name) is None]
+    if missing:
+        raise MeasureError(f"give --{', --'.join(missing)}, or run under signoff")
+
+
 def post_script(argv, description, label, figures, needs=("vdd", "vref")):
     """A bench's post script: figures(folder, *needs) of the run folder, printed as 'name = value'.
 
@@ -142,9 +155,7 @@ def post_script(argv, description, label, figures, needs=("vdd", "vref")):
     command line. Returns the exit status; any failure prints why and no figure.
     """
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    for name in needs:
-        parser.add_argument(f"--{name}", type=float, default=os.environ.get(f"SIGNOFF_{name.upper()}"))
+    signoff_options(parser, dir=Path, **{name: float for name in needs})
     args = parser.parse_args(argv)
     values = [getattr(args, name) for name in ("dir", *needs)]
     try:
