@@ -70,18 +70,23 @@ settle sampling handoff bits vxx: $(VENV)/installed
 	done; \
 	exit $$status
 
-# The settle, sampling and V_xx figures of both sizes, for make test. A figure that
-# is not printed fails here, and a missed row does not, because signoff run judges
-# the rows.
+# The settle, sampling and V_xx figures of both sizes, for make test. Every run
+# folder's post script must print each figure, and a missed row does not fail
+# here, because signoff run judges the rows.
 FIGURES := settle:msb_settle_ns sampling:sampling_error_lsb vxx:inl_lsb vxx:inl_error_lsb
+FIGURE_BENCHES := settle sampling vxx
 block-figures: $(VENV)/installed
-	rm -f build/bench/settle_*.log build/bench/sampling_*.log build/bench/vxx_*.log
-	-$(MAKE) --no-print-directory -k settle sampling vxx
+	rm -rf $(foreach bench,$(FIGURE_BENCHES),$(foreach unit,$(UNITS),build/bench/$(bench)_$(unit) build/bench/$(bench)_$(unit).log))
+	-$(MAKE) --no-print-directory -k $(FIGURE_BENCHES)
 	for pair in $(FIGURES); do \
 	  bench=$${pair%%:*}; figure=$${pair#*:}; \
 	  for unit in $(UNITS); do \
-	    grep -Eq "$$figure=[-+.0-9eE]+" build/bench/$${bench}_$$unit.log 2>/dev/null \
-	      || { echo "$$bench printed no $$figure for $$unit"; exit 1; }; \
+	    runs=$$(ls -d build/bench/$${bench}_$$unit/spec/$$bench/*/ 2>/dev/null); \
+	    test -n "$$runs" || { echo "$$bench left no run for $$unit"; exit 1; }; \
+	    for run in $$runs; do \
+	      grep -Eq "^$$figure = [-+.0-9eE]+$$" $$run/post.log 2>/dev/null \
+	        || { echo "$$bench printed no $$figure in $$run"; exit 1; }; \
+	    done; \
 	  done; \
 	done
 
