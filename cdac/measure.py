@@ -157,12 +157,9 @@ def post_script(argv, description, label, figures, needs=("vdd", "vref")):
     parser = argparse.ArgumentParser(description=description)
     signoff_options(parser, dir=Path, **{name: float for name in needs})
     args = parser.parse_args(argv)
-    values = [getattr(args, name) for name in ("dir", *needs)]
     try:
-        if None in values:
-            options = ["--dir", *(f"--{name}" for name in needs)]
-            raise MeasureError(f"give {', '.join(options[:-1])} and {options[-1]}, or run under signoff")
-        found = figures(*values)
+        require_options(args, ("dir", *needs))
+        found = figures(*(getattr(args, name) for name in ("dir", *needs)))
     except (OSError, ValueError) as error:
         print(f"{label} failed: {error}", file=sys.stderr)
         return 1

@@ -56,8 +56,7 @@ def check_codes(chosen):
     if not chosen or len(set(chosen)) != len(chosen):
         raise ValueError("give each code once, at least one")
     for code in chosen:
-        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** BITS:
-            raise ValueError(f"code {code!r} is not a code of {BITS} bits")
+        codes.whole("a code", code, 0, 2 ** BITS - 1)
     return chosen
 
 

@@ -204,6 +204,19 @@ def test_end_points_recover_alpha_and_the_correction_removes_it():
     assert beta > 0 and result.alpha_v01 > alpha + 0.5 * beta
 
 
+@pytest.mark.parametrize("alpha", [0.0, 0.12, 0.5])
+def test_closed_forms_match_the_charge_model(alpha):
+    array = plan.block_array(alpha=alpha)
+    v01 = float(model.vxx(array, 1))
+    assert vxx.v01_alpha({0: 0.0, 1: v01, 255: float(model.vxx(array, 255))}, 1.0) == pytest.approx(alpha, abs=1e-9)
+
+    # the correction's factor is Y of Eq. 36
+    volts = {code: float(model.vxx(array, code)) for code in (0, 1, 16, 128, 255)}
+    fixed = vxx.corrected(volts, alpha)
+    for code in (1, 16, 128, 255):
+        assert fixed[code] / volts[code] == pytest.approx(float(model.correction(array, code)), rel=1e-12)
+
+
 def test_corrected_inl_by_hand_at_one_code():
     # alpha 0.4 and a bump of 0.05 LSB at code 128
     volts = {code: OFFSET + VREF * vxx.general(code, 0.4) + (0.05 * LSB if code == 128 else 0) for code in SET}
