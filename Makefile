@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 UNITS := u6 u8
 
 .PHONY: all layouts netlist decks test rings model-bench coupling signoff sample-switch ron clean \
-        settle sampling handoff bits vxx block-figures vxx-time vxx-study
+        settle sampling handoff bits vxx convert block-figures vxx-time vxx-study sweep mid-metal
 
 all: layouts
 
@@ -21,9 +21,10 @@ layouts: $(VENV)/installed
 netlist: $(VENV)/installed
 	$(PY) -m cdac.schematics
 
-# rewrites the committed V_xx decks
+# rewrites the committed V_xx and conversion decks
 decks: $(VENV)/installed
 	$(PY) -m cdac.vxx
+	$(PY) -m cdac.convert
 
 # our own connectivity check stands in for lvs on cells with no device
 test: all
@@ -53,18 +54,21 @@ model-bench: $(VENV)/installed
 
 # The block's benches on its schematic at both sizes, each log kept in build/bench:
 # settle and sampling at ss -40 C, the hand-off to the MSB trial (review case S1) at
-# ff 85 C and ss -40 C, each bit's switch settling, and the V_xx codes at three
-# corners. No mismatch sample is run. signoff sim fails on a missed row.
+# ff 85 C and ss -40 C, each bit's switch settling, and the V_xx codes and a whole
+# conversion at both ends of the range at three corners. No mismatch sample is run.
+# signoff sim fails on a missed row.
 CORNERS_settle := ss_m40
 CORNERS_sampling := ss_m40
 CORNERS_handoff := ff_85,ss_m40
 CORNERS_bits := ss_m40
 CORNERS_vxx := tt_27,ss_m40,ff_85
-settle sampling handoff bits vxx: $(VENV)/installed
+CORNERS_convert := tt_27,ss_m40,ff_85
+AT_convert := --at vin=0.0675,1.1975
+settle sampling handoff bits vxx convert: $(VENV)/installed
 	mkdir -p build/bench
 	status=0; \
 	for unit in $(UNITS); do \
-	  signoff sim signoff/cdac.toml $@ --schematic --corner $(CORNERS_$@) --samples 0 -D unit=$$unit \
+	  signoff sim signoff/cdac.toml $@ --schematic --corner $(CORNERS_$@) $(AT_$@) --samples 0 -D unit=$$unit \
 	    --out build/bench/$@_$$unit > build/bench/$@_$$unit.log 2>&1 || status=1; \
 	  cat build/bench/$@_$$unit.log; \
 	done; \
@@ -73,8 +77,8 @@ settle sampling handoff bits vxx: $(VENV)/installed
 # The settle, sampling and V_xx figures of both sizes, for make test. Every run
 # folder's post script must print each figure, and a missed row does not fail
 # here, because signoff run judges the rows.
-FIGURES := settle:msb_settle_ns sampling:sampling_error_lsb vxx:inl_lsb vxx:inl_error_lsb
-FIGURE_BENCHES := settle sampling vxx
+FIGURES := settle:msb_settle_ns sampling:sampling_error_lsb vxx:inl_lsb vxx:inl_error_lsb convert:code_error
+FIGURE_BENCHES := settle sampling vxx convert
 block-figures: $(VENV)/installed
 	rm -rf $(foreach bench,$(FIGURE_BENCHES),$(foreach unit,$(UNITS),build/bench/$(bench)_$(unit) build/bench/$(bench)_$(unit).log))
 	-$(MAKE) --no-print-directory -k $(FIGURE_BENCHES)
@@ -125,6 +129,79 @@ vxx-time: all
 # reltol ten times tighter, and a late read for the settling residue (doc/vxx.rst)
 vxx-study: all
 	$(PY) benches/vxx_study.py
+
+# The full 256-code sweep beside the short vxx set, on the extracted block at every
+# corner of both sizes, each run and log in build/sweep and each sim's wall time in
+# build/sweep/time.txt. It reads the layouts as built. A missed row does not fail
+# here, because signoff run judges the rows, but a missing run or figure does.
+SWEEP_CORNERS := tt_27,tt_m40,tt_85,ss_m40,ss_27,ss_85,ff_m40,ff_27,ff_85
+SWEEP_BENCHES := vxx_full vxx
+SWEEP_FIGURES := inl_lsb inl_code dnl_lsb dnl_code
+sweep: $(VENV)/installed
+	rm -rf build/sweep
+	mkdir -p build/sweep
+	for unit in $(UNITS); do \
+	  for bench in $(SWEEP_BENCHES); do \
+	    start=$$(date +%s); \
+	    signoff sim signoff/cdac.toml $$bench --corner $(SWEEP_CORNERS) --samples 0 -D unit=$$unit \
+	      --out build/sweep/$${bench}_$$unit > build/sweep/$${bench}_$$unit.log 2>&1 \
+	      || echo "signoff sim $$bench failed for $$unit, see build/sweep/$${bench}_$$unit.log"; \
+	    echo "$$(date -u +%F) $$bench $$unit $$(( $$(date +%s) - start )) s" | tee -a build/sweep/time.txt; \
+	  done; \
+	done
+	printf '%-12s' ''; printf ' %-37s' $(SWEEP_BENCHES); echo
+	printf '%-4s %-7s' size corner; \
+	for bench in $(SWEEP_BENCHES); do printf ' %8s' $(SWEEP_FIGURES); printf '  '; done; echo
+	for unit in $(UNITS); do \
+	  for corner in $$(echo $(SWEEP_CORNERS) | tr , ' '); do \
+	    row=$$(printf '%-4s %-7s' $$unit $$corner); \
+	    for bench in $(SWEEP_BENCHES); do \
+	      run=build/sweep/$${bench}_$$unit/spec/$$bench/$$corner; \
+	      test -d $$run || { echo "$$bench left no run for $$unit at $$corner"; exit 1; }; \
+	      for figure in $(SWEEP_FIGURES); do \
+	        value=$$(awk -v name=$$figure '$$1 == name && $$2 == "=" { n++; v = $$3 } END { if (n == 1) print v }' \
+	          $$run/post.log 2>/dev/null); \
+	        test -n "$$value" || { echo "$$bench printed no single $$figure in $$run"; exit 1; }; \
+	        row="$$row $$(printf '%8s' $$value)"; \
+	      done; \
+	      row="$$row  "; \
+	    done; \
+	    echo "$$row"; \
+	  done; \
+	done
+
+# The MID-metal fault on a patched copy of the project in build/mid_metal: alpha and
+# the signed worst INL with its code on the extracted block, at every corner of both
+# sizes, listed in build/mid_metal/table.txt. The patched block must pass drc, and lvs,
+# without which signoff sim extracts nothing. signoff sim exits 1 for the rows that the
+# fault misses, so only drc or a missing run or figure fails here.
+MID_METAL := build/mid_metal
+MID_METAL_CORNERS := tt_27 tt_m40 tt_85 ss_m40 ss_27 ss_85 ff_m40 ff_27 ff_85
+mid-metal: $(VENV)/installed
+	rm -rf $(MID_METAL)
+	mkdir -p $(MID_METAL)/project/build
+	cp -r tiles cdac signoff netlist benches $(MID_METAL)/project/
+	ln -s $(CURDIR)/$(VENV) $(MID_METAL)/project/build/venv
+	patch -d $(MID_METAL)/project -p1 --batch --forward --quiet -i $(CURDIR)/tests/faults/mid_metal.patch
+	for unit in $(UNITS); do \
+	  (cd $(MID_METAL)/project && build/venv/bin/python -m cdac.build $$unit) || exit 1; \
+	  (cd $(MID_METAL)/project && signoff run signoff/cdac.toml --only drc -D unit=$$unit \
+	    --out $(CURDIR)/$(MID_METAL)/drc_$$unit) > $(MID_METAL)/drc_$$unit.log 2>&1 \
+	    || { echo "drc fails on the patched $$unit block, see $(MID_METAL)/drc_$$unit.log"; exit 1; }; \
+	  (cd $(MID_METAL)/project && signoff sim signoff/cdac.toml parasitics vxx --samples 0 -D unit=$$unit \
+	    --out $(CURDIR)/$(MID_METAL)/$$unit) > $(MID_METAL)/$$unit.log 2>&1 || true; \
+	done
+	echo "$$(date -u +%F) make mid-metal" > $(MID_METAL)/table.txt
+	for unit in $(UNITS); do \
+	  for corner in $(MID_METAL_CORNERS); do \
+	    runs=$(MID_METAL)/$$unit/spec; \
+	    alpha=$$(awk '$$1 == "alpha_lsb_node" { print $$3 }' $$runs/parasitics/$$corner/command.log 2>/dev/null); \
+	    inl=$$(awk '$$1 == "worst" && $$2 == "INL" { print $$3, "LSB at code", $$7 }' $$runs/vxx/$$corner/post.log 2>/dev/null); \
+	    test -n "$$alpha" && test -n "$$inl" || { echo "no alpha or INL for $$unit at $$corner"; exit 1; }; \
+	    echo "$$unit $$corner alpha $$alpha INL $$inl" >> $(MID_METAL)/table.txt; \
+	  done; \
+	done
+	cat $(MID_METAL)/table.txt
 
 # VIN switch sampling near 1 V at ss -40 C (row S2 of doc/design_review.rst)
 STUDY := build/study/sample_switch

@@ -28,6 +28,11 @@ def bank_slice(bit, unit):
                         name=plan.slice_name(bit, unit))
 
 
+def reset_tile(unit):
+    return reset(*plan.RESET[unit], plan.SWITCH_L, plan.RESET_GAP, plan.INVERTER, plan.RESET_PLATE,
+                 name=plan.reset_name(unit))
+
+
 def cells(unit):
     side = plan.unit_size(unit)
     drawn = [mim_unit(side, side, pad=plan.PAD, name=f"mim_unit_{unit}"), array(unit)]
@@ -38,7 +43,7 @@ def cells(unit):
     drawn += [pair(*values, name=name) for name, values in plan.PAIRS.items()]
     drawn += [guard_ring(*values, name=name) for name, values in plan.RINGS.items()]
     drawn += [bank_slice(bit, unit) for bit in plan.SLICE_CELLS]
-    drawn.append(reset(*plan.RESET[unit], plan.SWITCH_L, plan.RESET_GAP, name=plan.reset_name(unit)))
+    drawn.append(reset_tile(unit))
     return drawn
 
 
@@ -148,7 +153,7 @@ class Block:
         self.bits = range(len(plan.LSB_UNITS) + len(plan.MSB_UNITS))
         self.slices = {bit: bank_slice(bit, unit) for bit in self.bits}
         # mirrored, so that MID's drain comes first from the left and TOP's drains follow
-        self.reset = reset(*plan.RESET[unit], plan.SWITCH_L, plan.RESET_GAP, name=plan.reset_name(unit)).mirrored()
+        self.reset = reset_tile(unit).mirrored()
         self.left = {}  # port: (layer, y0, y1, x1) of a route that leaves by the left edge
         self.right = {}  # port: (layer, y0, y1, x0) of a route that leaves by the right edge
         self.down = {}  # port: (x0, x1, y1) of a met2 column that leaves by the bottom edge
@@ -190,7 +195,10 @@ class Block:
         # drain landings up to met4 on each drain bus, TOP's at the far end from MID
         top_landing = (local_top[2] - STACK, local_top[1], local_top[2], local_top[1] + STACK)
         mid_landing = centred(centre(local_mid[0], local_mid[2]), local_mid[1] + STACK // 2, STACK, STACK)
-        content = union(reset_cell.bbox(), top_landing, mid_landing)
+        # VDD for the reset's inverter arrives on met4 under its n-tap
+        local_vdd = pin_of(reset_cell, "VDD")
+        vdd_landing = centred(centre(local_vdd[0], local_vdd[2]), local_vdd[1] - STACK // 2, STACK, STACK)
+        content = union(reset_cell.bbox(), top_landing, mid_landing, vdd_landing)
 
         # the reset's ring stands just under the array
         dx = mid_x - centre(local_mid[0], local_mid[2])
@@ -199,6 +207,8 @@ class Block:
         top_landing, mid_landing = moved(top_landing, dx, dy), moved(mid_landing, dx, dy)
         self.stack("TOP", "met1", "met4", top_landing)
         self.stack("MID", "met1", "met4", mid_landing)
+        self.vdd_landing = moved(vdd_landing, dx, dy)
+        self.stack("VDD", "met1", "met4", self.vdd_landing)
 
         # RST and VCM to met2, leaving by the right edge
         rst = moved(pin_of(reset_cell, "RST"), dx, dy)
@@ -209,7 +219,8 @@ class Block:
 
         # VCM's landing stands beyond the end of its bus, m1.2 above the tap
         vcm = moved(pin_of(reset_cell, "VCM"), dx, dy)
-        tap = moved(pin_of(reset_cell, "VSS"), dx, dy)
+        # the rows' tap, above the dummy's
+        tap = moved(max((pin.rect for pin in reset_cell.pins if pin.net == "VSS"), key=lambda rect: rect[1]), dx, dy)
         vcm_y0 = tap[3] + rule("m1.2")
         vcm_x1 = rst_landing[2] + COLUMN // 2
         vcm_landing = (vcm_x1 - COLUMN, vcm_y0, vcm_x1, vcm_y0 + COLUMN)
@@ -328,6 +339,12 @@ class Block:
             if len(heights) != 1:
                 raise RouteError(f"the sampled slices' {net} buses stand at {len(heights)} heights, not one")
             rails[net] = heights.pop()
+
+        # the reset's VDD column comes down to the rail
+        x0, _, x1, y1 = self.vdd_landing
+        vdd_rail = (x0, rails["VDD"] - TRACK // 2, x1, rails["VDD"] + TRACK // 2)
+        self.add("met4", (x0, vdd_rail[1], x1, y1))
+        self.stack("VDD", "met3", "met4", vdd_rail)
 
         reach = {}
         for net, bit, x, y, landing in taps:

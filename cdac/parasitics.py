@@ -20,8 +20,8 @@ VCM = 0.6
 CAP_SETTINGS = {"typ": "nom", "low": "low", "high": "high"}
 
 # Nets that hold still while a code is applied. RST and SAMP are low by then,
-# and every VIN switch's SAMPB is SAMP inverted.
-FIXED = re.compile(r"VSS|VDD|VREF|VIN|VCM|RST|SAMP|0|XS\d+[_/]SAMPB")
+# every VIN switch's SAMPB is SAMP inverted, and the reset's RSTB is RST inverted.
+FIXED = re.compile(r"VSS|VDD|VREF|VIN|VCM|RST|SAMP|0|XS\d+[_/]SAMPB|XR[_/]RSTB")
 
 # op values of a BSIM4 terminal: intrinsic, junction and overlap capacitance
 TERMINAL_CAPACITANCE = {"drain": ("cdd", "capbd", "cgdo"), "source": ("css", "capbs", "cgso")}

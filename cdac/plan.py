@@ -123,6 +123,9 @@ SLICE_CELLS = (7, 0)
 # fingers share one drain. TOP's nfets carry the plates' charging current while
 # SAMP is high, so they are sized with the sampling time.
 RESET = {"u6": (4.0, 1.0), "u8": (4.0, 1.0)}
+# TOP's plate of the reset's compensating capacitor, width and height in um. RST's fall
+# leaves the same charge on TOP at both sizes, so one plate serves both.
+RESET_PLATE = (3.0, 4.0)
 # between TOP's row and MID's, in um; the block's grounded met4 line runs over it
 RESET_GAP = 1.0
 

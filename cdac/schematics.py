@@ -108,12 +108,17 @@ def switch_slice(bit, unit):
 
 
 def reset(unit):
-    """nfets from TOP and MID to VCM, gates on RST, in fingers of MID's half width."""
+    """nfets from TOP and MID to VCM, gates on RST, in fingers of MID's half width, and
+    the inverter that makes RSTB. RSTB drives a metal capacitor to TOP, which is no
+    device, so only the layout and its extracted netlist hold it."""
     w_top, w_mid = plan.RESET[unit]
     l = plan.SWITCH_L
-    return subcircuit(plan.reset_name(unit), "TOP MID VCM RST VSS",
+    wn, wp = plan.INVERTER
+    return subcircuit(plan.reset_name(unit), "TOP MID VCM RST VDD VSS",
                       fingers("XT", "TOP RST VCM VSS", "nfet", w_top, l, round(2 * w_top / w_mid))
-                      + fingers("XM", "MID RST VCM VSS", "nfet", w_mid, l, 2))
+                      + fingers("XM", "MID RST VCM VSS", "nfet", w_mid, l, 2)
+                      + fingers("XIN", "RSTB RST VSS VSS", "nfet", wn, l, 1)
+                      + fingers("XIP", "RSTB RST VDD VDD", "pfet", wp, l, 1))
 
 
 BLOCK_PORTS = ("VDD VSS VREF VIN VCM TOP RST SAMP " + " ".join(f"DP[{bit}]" for bit in range(7, -1, -1))
@@ -133,7 +138,7 @@ def block(unit):
         nets = f"B{bit} DP[{bit}] DN[{bit}]"
         nets += " SAMP VREF VIN" if bit in plan.SAMPLED_BITS else " VREF"
         lines.append(f"XS{bit} {nets} VDD VSS {plan.slice_name(bit, unit)}")
-    lines.append(f"XR TOP MID VCM RST VSS {plan.reset_name(unit)}")
+    lines.append(f"XR TOP MID VCM RST VDD VSS {plan.reset_name(unit)}")
     top = f".subckt cdac8 {BLOCK_PORTS}\n" + "".join(line + "\n" for line in lines) + ".ends cdac8\n"
     return header(name) + body + top
 

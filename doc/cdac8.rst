@@ -60,7 +60,9 @@ tiles.
   and DPB), an nfet to VSS (gate DN) and, on bits 7 to 4, a VIN transmission gate
   (gates SAMP and SAMPB), with an inverter for each pfet gate, so DPB and SAMPB
   never leave the slice.
-* The reset ties TOP and MID to VCM while RST is high.
+* The reset ties TOP and MID to VCM while RST is high. An inverter in the reset
+  makes RSTB, which drives the plate of a small metal capacitor to TOP in the layout
+  (below). The capacitor is no device, so the schematic holds only the inverter.
 
 No subcircuit of ours carries m=. A device of several fingers is one instance per
 finger, as the layout draws it.
@@ -110,6 +112,123 @@ while SAMP is high, in series with the VIN switches, and the sampling bench size
 them. With 1 um on TOP the sampling error was 0.71 LSB on u6 and 1.45 LSB on u8, and
 with 4 um it is 0.13 and 0.09 LSB (below).
 
+Below the two rows the reset holds the inverter (0.5 um nfet, 1 um pfet, as in the
+slices) and the compensating capacitor: a met2 plate on TOP, 3 x 4 um
+(``plan.RESET_PLATE``), over a met1 plate on RSTB that reaches 0.3 um past it on
+every side. The reset thus takes VDD as well.
+
+Charge injection of the reset
+-----------------------------
+
+When RST falls in 0.1 ns, TOP's 4 um switch leaves about half its channel charge and
+its overlap charge on TOP, which is floating by then. The conversion bench (below)
+showed this as an offset on TOP. At the decisions nearest the input, where TOP should
+stand half an LSB (2.35 mV) above VCM, it stood 0.2 to 0.6 mV above it on the u6
+schematic and 0.4 to 1.0 mV below it on the extracted u6 block, so the u6 block
+converted 67.5 mV to code 14 and 1.1975 V to code 240 at tt 27 C and ff 85 C. The
+offset is -1.8 to -3.3 mV on u6 and about 1.7 times smaller on u8, whose TOP holds
+1.76 times the capacitance. The charge is the same on both sizes, about 2.6 fC on the
+schematic and 3.5 fC on the extracted block, where the RST route adds its coupling.
+
+The textbook fix, an nfet of half the switch's width with both ends on TOP and its
+gate on RSTB, was tried first. It brought the nearest decisions to 2.33 to 2.46 mV
+on both schematics, but its channel charge follows V(TOP). In the V_xx benches TOP
+swings from 0 to 1.2 V with VCM at 0 V, and near the top of that range the dummy's
+channel pinches off, so it acted as a capacitor that shrinks with the code. The
+extracted u6 block's INL went from 0.026 to 0.087 LSB at tt 27 C, and its prediction
+error to 0.130 LSB, over the 0.1 LSB row. A metal capacitor from RSTB to TOP puts back
+a fixed charge, C times VDD, and is linear over the whole range. The extracted netlist
+holds 2.07 fF from TOP to RSTB, which returns 3.7 fC as RSTB rises. By hand, Magic's
+133.86 aF/um2 between met2 and met1 over the 12 um2 plate and 67.05 aF/um along its
+14 um of edge give 2.55 fF, so the tech file's full edge term overstates this plate's
+fringe by about a fifth.
+
+TOP's level at the nearest decisions, in mV above VCM, from ``signoff sim
+signoff/cdac.toml convert --at vin=0.0675,1.1975`` on 2026-12-25 (half an LSB is
+2.35 mV, and about 2.24 mV on the extracted block, whose TOP carries 5% more than its
+units):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist, corner
+     - Uncompensated, code 240 trial
+     - Uncompensated, code 14 trial
+     - With the capacitor, code 240 trial
+     - With the capacitor, code 14 trial
+   * - u6 schematic, tt 27 C
+     - 0.16
+     - 0.09
+     - no capacitor
+     - no capacitor
+   * - u6 schematic, ff 85 C
+     - -0.34
+     - -0.44
+     - no capacitor
+     - no capacitor
+   * - u6 schematic, ss -40 C
+     - 0.58
+     - 0.53
+     - no capacitor
+     - no capacitor
+   * - u8 schematic, tt 27 C
+     - 1.09
+     - 1.05
+     - no capacitor
+     - no capacitor
+   * - u8 schematic, ff 85 C
+     - 0.80
+     - 0.76
+     - no capacitor
+     - no capacitor
+   * - u8 schematic, ss -40 C
+     - 1.33
+     - 1.30
+     - no capacitor
+     - no capacitor
+   * - u6 extracted, tt 27 C
+     - -0.41
+     - -0.47
+     - 2.20
+     - 2.16
+   * - u6 extracted, ff 85 C
+     - -0.97
+     - -1.05
+     - 2.03
+     - 1.98
+   * - u6 extracted, ss -40 C
+     - 0.07
+     - 0.02
+     - 2.36
+     - 2.33
+   * - u8 extracted, tt 27 C
+     - not run
+     - not run
+     - 2.22
+     - 1.91
+   * - u8 extracted, ff 85 C
+     - not run
+     - not run
+     - 2.11
+     - 1.75
+   * - u8 extracted, ss -40 C
+     - not run
+     - not run
+     - 2.32
+     - 2.05
+
+What remains is at most 0.3 mV on u6 and 0.5 mV on u8 (where the code 14 trial also
+carries the INL of about -0.07 LSB at code 15), so every decision keeps at least
+0.37 LSB. The injection grows with the corner's overdrive and the capacitor does not,
+which leaves the ff and ss corners 0.2 mV either side of tt. The schematic holds no
+capacitor, so conversions on the schematic (``make convert``) still show the
+uncompensated offset, and only the extracted block is held to the rows. The
+capacitor is sized for the even split of the channel charge at a fast edge. A slower
+RST fall lets more of the charge flow to VCM while the switch is still on: with RST
+falling in 1 ns and 3 ns instead of 0.1 ns, copies of the deck on the extracted u6
+block at tt 27 C read 2.37 and 2.51 mV at the code 240 trial, against 2.20 mV, so the
+edge moves the offset by less than 0.07 LSB.
+
 Layout
 ------
 
@@ -125,8 +244,8 @@ under the array. The whole block sits in a p-tap guard ring on VSS.
      - u6 (um)
      - u8 (um)
    * - Block, ring included
-     - 86.4 x 97.4
-     - 86.4 x 115.2
+     - 86.4 x 103.2
+     - 86.4 x 121.0
    * - Array
      - 64.9 x 65.0
      - 80.9 x 81.0
@@ -134,8 +253,8 @@ under the array. The whole block sits in a p-tap guard ring on VSS.
      - 83.8 x 15.7
      - 83.8 x 17.4
    * - Reset in its ring
-     - 8.9 x 4.8
-     - 8.9 x 4.8
+     - 9.6 x 10.6
+     - 9.6 x 10.6
 
 Each bottom plate leaves the array on its met1 pin, drops to its met3 track, runs
 along it and comes down on met2 into the PLATE pin at the top of its slice, through
@@ -213,8 +332,8 @@ landing give:
      - 4,222
      - 6,557
    * - Block, ring included
-     - 8,418
-     - 9,952
+     - 8,916
+     - 10,450
    * - Plan's budget for the block
      - 9,000
      - 13,000
@@ -227,7 +346,8 @@ plan's 4,100 and 6,400 um2, because each site carries the routing channel of its
 rows. On u6 the bank is wider than the array, and the block's ring takes the bank's
 width. The guard rings of the slices cost 1,710 um2 there: the same block with the
 slices at the least spacing in one p-tap ring round the bank measured 6,711 um2.
-About 12.4 um between the array and the bank holds the reset and the eight tracks.
+About 18.2 um between the array and the bank holds the reset and the eight tracks. The
+reset's compensating capacitor and inverter took 5.8 um of that height, or 500 um2.
 
 Switch settling against a hand calculation
 ------------------------------------------
@@ -506,16 +626,17 @@ Coupling and alpha
 ------------------
 
 The parasitics bench (``doc/parasitics.rst``) reads alpha and the coupling of every
-bit group to TOP and MID from the extracted block. At the ff corners alpha is 0.141
+bit group to TOP and MID from the extracted block. At the ff corners alpha is 0.140
 on u6 and 0.126 on u8, against the plan's 0.08 to 0.12 and 0.05 to 0.09. The alpha
 row's 0.5 holds at every corner with room to spare, but both sizes are over the
 plan's budget. The array alone already gives 0.12 at ff on both, because its MID
 tracks and spine carry most of MID's wiring, and the block adds 0.8 fF.
 
-The worst bit weight error is 0.054 LSB on u6 at tt (bit 7) and 0.015 LSB on u8,
+The worst bit weight error is 0.058 LSB on u6 at tt (bit 7) and 0.016 LSB on u8,
 against the plan's 0.05 LSB for every non-alpha error. The array alone gives 0.045 on
 u6, so the block's routing must add almost nothing. The routings tried on the way, on
-u6 at tt:
+u6 at tt, before the reset had its compensating capacitor, which added 0.004 LSB
+(``doc/parasitics.rst``):
 
 .. list-table::
    :header-rows: 1
@@ -640,6 +761,128 @@ A conversion starts with RST and SAMP high. The MSB-side bottom plates (bits 7 t
 sample VIN while TOP and MID sit at VCM, and the LSB-side plates are held at VSS by
 DN[3:0]. RST falls first, then SAMP. The SAR logic then tries each bit from bit 7
 down, and TOP settles at VCM + V_dac - (240/255) VIN, between 0 and 1.2 V.
+
+The conversion bench (``benches/convert.sp``, written by ``cdac/convert.py`` with
+``make decks``) runs one whole conversion at the VIN that signoff passes. Every plate
+starts on the rail away from VIN, where a conversion at the other end of the range
+leaves it. RST and SAMP are high together for 100 ns, RST falls, SAMP falls 2.1 ns
+later, and DP[7] rises with DN[6:4] after the same gap. Each trial is read 20 ns after
+its DP edge: the control script stops the transient there, compares V(TOP) with
+V(VCM), clears the bit when TOP is above, and sets the next bit 1 ns later, with the
+2 ns break-before-make gap between each DN and DP. The code thus comes from the
+circuit. A first transient holds the MSB trial for as long as TOP floats in a
+conversion (186.7 ns, from RST's fall to the last decision) and gives TOP's drift
+there, where TOP stands farthest from VCM and the reset nfets leak most. The post
+script (``benches/convert.py``) checks every decision against its own reading and
+prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``code_error``
+     - final code less the ideal code, floor(240 VIN/VREF)
+   * - ``top_min_v``, ``top_max_v``, ``mid_min_v``, ``mid_max_v``
+     - extremes of TOP and MID from RST's fall to the end
+   * - ``top_drift_lsb``
+     - \|change\| of TOP over the held MSB trial, in VREF/255
+
+VIN is 67.5 mV and 1.1975 V, the middles of codes 13 and 239, so every decision has
+half an LSB of margin. Our own rows hold ``code_error`` at exactly 0 and
+``top_drift_lsb`` at most 0.25 LSB at ff 85 C, ss -40 C and tt 27 C on the extracted
+block. On 2026-12-25 (``signoff sim signoff/cdac.toml convert --corner
+tt_27,ff_85,ss_m40 --at vin=0.0675,1.1975 --samples 0``, the same runs as the
+rows of ``signoff run``) every conversion reached its ideal code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size, corner, VIN
+     - Code
+     - TOP min, max (V)
+     - MID min, max (V)
+     - Drift (LSB)
+   * - u6, tt 27 C, 67.5 mV
+     - 13
+     - 0.566, 1.117
+     - 0.590, 1.644
+     - 0.0002
+   * - u6, tt 27 C, 1.1975 V
+     - 239
+     - -0.036, 0.657
+     - 0.529, 1.721
+     - 0.0000
+   * - u6, ff 85 C, 67.5 mV
+     - 13
+     - 0.565, 1.114
+     - 0.590, 1.642
+     - 0.0004
+   * - u6, ff 85 C, 1.1975 V
+     - 239
+     - 0.022, 0.650
+     - 0.531, 1.717
+     - 0.0000
+   * - u6, ss -40 C, 67.5 mV
+     - 13
+     - 0.567, 1.121
+     - 0.591, 1.646
+     - 0.0002
+   * - u6, ss -40 C, 1.1975 V
+     - 239
+     - -0.104, 0.668
+     - 0.530, 1.734
+     - 0.0000
+   * - u8, tt 27 C, 67.5 mV
+     - 13
+     - 0.556, 1.147
+     - 0.588, 1.651
+     - 0.0000
+   * - u8, tt 27 C, 1.1975 V
+     - 239
+     - 0.001, 0.689
+     - 0.525, 1.726
+     - 0.0000
+   * - u8, ff 85 C, 67.5 mV
+     - 13
+     - 0.555, 1.135
+     - 0.589, 1.647
+     - 0.0002
+   * - u8, ff 85 C, 1.1975 V
+     - 239
+     - 0.062, 0.678
+     - 0.526, 1.721
+     - 0.0000
+   * - u8, ss -40 C, 67.5 mV
+     - 13
+     - 0.558, 1.162
+     - 0.588, 1.658
+     - 0.0002
+   * - u8, ss -40 C, 1.1975 V
+     - 239
+     - -0.080, 0.705
+     - 0.526, 1.742
+     - 0.0001
+
+The drift stays below a thousandth of an LSB, which is the resolution of the printed
+levels, so the 4 um reset nfets leak far too little to matter over one conversion.
+TOP's level after the MSB trial at VIN = 1.1975 V is compared with the charge model
+in ``tests/test_convert.py``: the model gives 75.3 mV, and the u6 schematic at tt
+27 C reads 73.9 mV. The difference is the schematic's uncompensated injection,
+-2.2 mV, less about 0.8 mV from the devices on TOP, which shrink the step of
+-525 mV by about 0.15%.
+
+What the conversion shows about the hand-off
+--------------------------------------------
+
+At 1.1975 V the conversion passes through the dip of the hand-off described above:
+TOP falls to -0.104 V on u6 and -0.080 V on u8 at ss -40 C, and MID to 0.525 to
+0.531 V, below its settled range, at every corner. The code is still the ideal one at
+all three corners on both sizes, and every decision falls at least 0.37 LSB on its
+right side (the table of the reset's charge injection above). So the dip costs no part
+of the sample that a conversion can see. It still breaks the plan's statement that TOP
+stays between 0 and 1.2 V and MID within VCM - 0.04 to VCM + 1.16 V, and no change has
+removed it, so both hand-off cases stay listed misses.
 
 Driving rules
 -------------

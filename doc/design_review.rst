@@ -40,7 +40,7 @@ Plan review
        both signoff runs. The lsb_4c_inl fault plants the same unit in the plan's
        map, so lvs passes, and the vxx bench fails the inl row at all nine corners
        (0.81 LSB on u6, 0.82 LSB on u8). ``tests/test_vxx.py`` runs the bench on it
-       at tt 27 C: INL -0.809 LSB at code 4 and a step of -1.001 LSB from 3 to 4
+       at tt 27 C: INL -0.807 LSB at code 4 and a step of -1.003 LSB from 3 to 4
        (``doc/vxx.rst``).
    * - R2
      - With every bottom plate sampling and VCM = 0.9 V, MID swings from -0.26 V to
@@ -49,7 +49,12 @@ Plan review
      - Only the MSB side samples, the LSB-side plates sit at VSS while SAMP is high,
        VCM is 0.6 V and the input gain is 240/255. MID then stays within
        VCM - 0.04 V and VCM + 1.16 V.
-     - not built yet (the convert bench at 66 mV and 1.2 V, ff 85 C and ss -40 C)
+     - The convert bench (``benches/convert.sp``) and our rows ``code_error`` and
+       ``top_drift``: whole conversions at 67.5 mV and 1.1975 V on the extracted
+       block at ff 85 C, ss -40 C and tt 27 C reach the ideal codes 13 and 239 on
+       both sizes, with MID between 0.525 and 1.742 V (``doc/cdac8.rst``). MID's low
+       point, 0.525 V at 1.1975 V, lies below VCM - 0.04 V during the hand-off, a
+       listed miss of ``tests/test_handoff.py``.
    * - R3
      - A capacitance c from MID to TOP acts on the carries like alpha - 15c/Cu, so
        0.57 fF on u6 costs 0.1 LSB of prediction error. A reader of capacitors alone
@@ -63,9 +68,9 @@ Plan review
        to MID's wiring from an operating point of the extracted block, and an AC
        run checks the total. It prints the MID-to-TOP capacitance and each bit's
        weight error, which ``tests/test_parasitics.py`` holds to 0.05 LSB. The u6
-       block reads 0.054 LSB and stays a listed miss. The vxx post script reads
+       block reads 0.058 LSB and stays a listed miss. The vxx post script reads
        alpha the same way for the inl_prediction row, which both signoff runs
-       meet (0.089 LSB on u6 and 0.059 LSB on u8 at worst, ``doc/vxx.rst``).
+       meet (0.092 LSB on u6 and 0.060 LSB on u8 at worst, ``doc/vxx.rst``).
    * - R4
      - Magic does not let capm shield met4 from met3, so a 1 um met4 strap across a
        6 um plate adds 1.4 fF to that unit. A strap over bit 7 and none over bit 6
@@ -118,14 +123,17 @@ Plan review
      - Alpha is budgeted at ff, and the alpha fault adds metal in unit areas so that
        alpha passes 0.8 on both variants.
      - The corner figures of the unit are held to ngspice at tt, high and low cap by
-       ``tests/test_mim_model.py``. The two alpha fault entries are not built yet.
+       ``tests/test_mim_model.py``. The MID-metal patch adds 25 unit areas of met4
+       on MID (third reading, T2), and its entries mid_metal_alpha and
+       mid_metal_inl are caught in both signoff runs: alpha 1.13 to 1.50 (u6) and
+       1.09 to 1.44 (u8), INL 0.84 to 1.08 and 0.88 to 1.12 LSB (``doc/vxx.rst``).
    * - R8
      - One signoff run needed 95 to 104 ngspice runs, and two variants on a 2-core
        machine took more than 60 minutes.
      - high
      - The prediction and correction figures come from the vxx run's post script, one
        extracted short vxx run is budgeted at 15 s, and CI has a 2-core budget.
-     - One extracted vxx run takes 12.7 s on u6 and 13.4 s on u8 on one thread
+     - One extracted vxx run takes 12.4 s on u6 and 13.2 s on u8 on one thread
        (``make vxx-time``), and its post script gives the prediction and correction
        figures with one operating point of its own. The run times of each landing
        are recorded in its closing note.
@@ -185,8 +193,11 @@ Second reading
        minimum and the final code.
      - ``make handoff`` and ``tests/test_handoff.py`` on the schematic: TOP ends
        within 0.75 LSB of its ideal value at both corners, and dips to -0.157 V for
-       about 2 ns at ss -40 C, a listed miss. The full convert bench is not built
-       yet.
+       about 2 ns at ss -40 C, a listed miss. The convert bench drives a whole
+       conversion in this order, deciding each trial from V(TOP), and every
+       conversion on the extracted block reaches its ideal code at ff 85 C,
+       ss -40 C and tt 27 C on both sizes, with TOP down to -0.104 V
+       (``doc/cdac8.rst``).
    * - S2
      - Sampling 1.05 V after 0 V through an 8 um pair onto bit 7 at ss -40 C takes
        55 ns to come within 0.5 LSB, and after 30 ns the plate is still 17 mV short.
@@ -212,8 +223,8 @@ Second reading
      - ``benches/vxx.py`` takes alpha from the end points for the inl_corrected
        row. In ``tests/test_vxx.py`` 40 fF from TOP to ground on the schematic
        raises the reading of section 4.4 from 0.031 to 0.560 and leaves the
-       end-point alpha at 0.0094 and 0.0095 and the corrected INL at 0.013 and
-       0.012 LSB. On the extracted block the two readings are 0.95 and 0.026 (u6)
+       end-point alpha at 0.0087 and 0.0095 and the corrected INL at 0.013 and
+       0.012 LSB. On the extracted block the two readings are 0.96 and -0.003 (u6)
        at tt 27 C.
 
 Third reading
@@ -221,8 +232,8 @@ Third reading
 
 A third reading, of the specification, the plan and the work items for the linearity
 benches, the conversion and the views, raised seven cases (T1 to T7 in the plan's
-review). The four below belong to the vxx bench. T2 and T7 come with the conversion
-bench and T6 with the LEF.
+review). T1, T3, T4 and T5 belong to the vxx bench, and T2 and T7 came with the
+conversion bench. T6 comes with the LEF.
 
 .. list-table::
    :header-rows: 1
@@ -242,11 +253,27 @@ bench and T6 with the LEF.
        the errors of Eq. 22 with alpha alone and of the charge model with every
        extracted capacitance are printed beside it.
      - ``benches/vxx.py`` prints all three in every nominal run. On u6 they are at
-       most 0.089, 0.112 and 0.017 LSB over the nine corners, and on u8 0.059,
-       0.032 and 0.010 LSB (``doc/vxx.rst``). ``tests/test_vxx.py`` runs the bench
+       most 0.092, 0.120 and 0.017 LSB over the nine corners, and on u8 0.060,
+       0.035 and 0.010 LSB (``doc/vxx.rst``). ``tests/test_vxx.py`` runs the bench
        at tt 27 C on both sizes and prints them side by side. The general formula
        solves the charge equations with Cs/C, because Eq. 22 with Cs/C written in
        only divides alpha.
+   * - T2
+     - On the built block the other couplings hold the INL near zero at alpha 0.12,
+       so the inl row fails only about 0.58 of alpha above today's value, at ss
+       where Cu is largest. MID metal sized for alpha 0.8 at tt leaves about 0.7 at
+       ss, near that edge.
+     - high
+     - The patch adds 25 unit areas of met4 on MID over a VSS met3 plate, so that
+       the area alone adds 1.00 of alpha at tt on both sizes, and the document gives
+       the faulted alpha and INL at every corner.
+     - ``tests/faults/mid_metal.patch`` with the entries mid_metal_alpha and
+       mid_metal_inl, caught in both signoff runs at all nine corners. At ss, the
+       corner with the least alpha, alpha reads 1.125 (u6) and 1.095 (u8) and the
+       INL -0.836 and -0.876 LSB at code 15. ``tests/test_mid_metal.py`` holds the
+       added alpha to the hand figure from the plate's area and edge (1.112 and
+       1.097 by hand, 1.171 and 1.139 extracted, at tt 27 C), and ``make
+       mid-metal`` lists every corner (``doc/vxx.rst``).
    * - T3
      - With Cs's top plate shorted to TOP, MID merges into TOP and the netlist has
        no net MID. A post script that looks MID up by name crashes, and a crash
@@ -273,9 +300,20 @@ bench and T6 with the LEF.
      - medium
      - One transient per code from its own operating point, 20 ns read after the
        DP edge, and a run time recorded by a make target.
-     - ``make vxx-time``: 12.7 s on u6 and 13.4 s on u8 on one thread, against
+     - ``make vxx-time``: 12.4 s on u6 and 13.2 s on u8 on one thread, against
        the plan's 15 s. The read time and its residue of 0.0002 LSB at ss -40 C
        are in ``doc/vxx.rst``.
+   * - T7
+     - TOP leaks downward at VIN = 67.5 mV, so a signed drift is negative, and
+       signoff fails a figure that meets a lone maximum only by being negative.
+     - low
+     - The convert bench prints the drift's magnitude, \|change of TOP\| over the
+       held MSB trial in VREF/255.
+     - ``cdac/convert.py`` and its tests in ``tests/test_convert.py``: a fall and a
+       rise of 0.1 LSB both read 0.1, and 0.2501 LSB reads as such. Our row
+       ``top_drift`` holds it at 0.25 LSB, and the extracted block reads at most
+       0.0004 LSB at ff 85 C, ss -40 C and tt 27 C on both sizes
+       (``doc/cdac8.rst``).
 
 Notes on the second reading
 ---------------------------

@@ -104,19 +104,19 @@ all nine corners. On the block of this landing (2026-12-25):
      - u8 alpha
    * - tt (-40, 27, 85 C)
      - 75.65
-     - 0.1219, 0.1220, 0.1220
+     - 0.1216, 0.1217, 0.1217
      - 132.85
-     - 0.1099, 0.1099, 0.1099
+     - 0.1097, 0.1097, 0.1098
    * - ss (-40, 27, 85 C)
      - 86.97
-     - 0.1065, 0.1066, 0.1066
+     - 0.1062, 0.1063, 0.1063
      - 151.60
-     - 0.0965, 0.0966, 0.0966
+     - 0.0964, 0.0964, 0.0965
    * - ff (-40, 27, 85 C)
      - 65.26
-     - 0.1407, 0.1407, 0.1408
+     - 0.1403, 0.1404, 0.1404
      - 115.49
-     - 0.1260, 0.1260, 0.1261
+     - 0.1258, 0.1258, 0.1259
 
 .. list-table::
    :header-rows: 1
@@ -126,24 +126,24 @@ all nine corners. On the block of this landing (2026-12-25):
      - u8
      - Plan
    * - MID wiring to fixed nets
-     - 8.66 fF (VSS 8.39, VCM 0.19, RST 0.08)
-     - 14.03 fF (VSS 13.76, VCM 0.19, RST 0.08)
+     - 8.63 fF (VSS 8.36, VCM 0.19, RST 0.08)
+     - 14.00 fF (VSS 13.73, VCM 0.19, RST 0.08)
      -
    * - MID device (two fingers of the reset nfet)
      - 0.57 fF tt, 0.53 fF ff, 0.61 fF ss
      - the same
      -
    * - Cp at tt
-     - 9.23 fF
-     - 14.60 fF
+     - 9.20 fF
+     - 14.58 fF
      - 5 to 8 fF (u6), 6 to 10 fF (u8)
    * - Alpha at the ff corners
      - 0.141
      - 0.126
      - 0.08 to 0.12 (u6), 0.05 to 0.09 (u8)
    * - MID to TOP beside Cs
-     - 1.69 fF
-     - 1.73 fF
+     - 1.72 fF
+     - 1.75 fF
      - 0.28 fF (u6), 0.5 fF (u8)
 
 Every corner meets the alpha row (0.5), but both units are over the plan's budget at
@@ -155,8 +155,11 @@ does not tell apart.
 
 The MID-to-TOP capacitance is the same stub and track that every LSB-side unit gains
 to MID, so Cs keeps its ratio to those units, and its effect on the carries is in the
-weight errors below rather than on its own. The block adds 0.04 fF to the array's,
-0.017 fF of it inside the reset.
+weight errors below rather than on its own. The block adds 0.06 fF to the array's,
+0.017 fF of it inside the reset's switches and 0.02 fF from the reset's compensating
+capacitor, whose TOP plate also reaches bits 0 and 1 with 7 and 5 aF
+(``doc/cdac8.rst``). Together they move the worst weight error on u6 by about
+0.004 LSB.
 
 Coupling at tt 27 C (fF, and weight error in LSB):
 
@@ -169,48 +172,48 @@ Coupling at tt 27 C (fF, and weight error in LSB):
      - u8 to TOP, MID
      - u8 error
    * - 0
-     - 0.000, 1.747
-     - +0.0059
-     - 0.000, 2.201
-     - +0.0018
-   * - 1
-     - 0.000, 3.403
-     - +0.0106
-     - 0.000, 4.300
+     - 0.007, 1.747
+     - +0.0076
+     - 0.007, 2.201
      - +0.0028
+   * - 1
+     - 0.005, 3.403
+     - +0.0123
+     - 0.005, 4.300
+     - +0.0037
    * - 2
-     - 0.056, 6.072
-     - +0.0232
-     - 0.049, 7.617
-     - +0.0041
+     - 0.059, 6.072
+     - +0.0250
+     - 0.052, 7.617
+     - +0.0051
    * - 3
-     - 0.110, 12.641
-     - +0.0526
-     - 0.101, 15.935
-     - +0.0138
+     - 0.105, 12.635
+     - +0.0538
+     - 0.096, 15.929
+     - +0.0144
    * - 4
-     - 1.343, 0.036
-     - -0.0067
-     - 1.673, 0.031
-     - -0.0018
+     - 1.341, 0.036
+     - -0.0074
+     - 1.669, 0.031
+     - -0.0024
    * - 5
      - 2.691, 0.080
-     - -0.0122
+     - -0.0129
      - 3.343, 0.073
-     - -0.0037
+     - -0.0041
    * - 6
-     - 5.413, 0.045
-     - -0.0195
-     - 6.738, 0.038
-     - -0.0022
+     - 5.411, 0.045
+     - -0.0210
+     - 6.737, 0.038
+     - -0.0030
    * - 7
-     - 10.757, 0.051
-     - -0.0539
-     - 13.391, 0.041
-     - -0.0148
+     - 10.751, 0.051
+     - -0.0575
+     - 13.390, 0.041
+     - -0.0165
 
 At ff 27 C the same couplings weigh more against the smaller unit, and the worst bit
-is bit 7 at -0.062 LSB on u6 and -0.017 LSB on u8. The u6 block is over the 0.05 LSB
+is bit 7 at -0.066 LSB on u6 and -0.019 LSB on u8. The u6 block is over the 0.05 LSB
 budget for all non-alpha errors at tt and ff (``tests/test_parasitics.py`` keeps that
 case as a strict xfail). Most of it is the array's own: an LSB-side unit gains 1.52 to
 1.74 fF to MID where an MSB-side unit gains 1.33 to 1.35 fF to TOP, which leaves the

@@ -128,13 +128,19 @@ left, the output (Y) is the met1 bus over both drains, and each source is tied t
 its own body tap, so the ports are A Y VDD VSS. The switch slices use it to drive
 their pfet gates.
 
-``reset(w_top, w_mid, l)`` is the block's reset switch: one nfet row of fingers of
-w_mid/2 carrying VCM, TOP, VCM, ..., TOP, VCM, MID, VCM, with every gate on RST.
-Every drain is one diffusion between two gates. MID has a single drain, the least
-junction capacitance that a transistor on it can bring, because MID's capacitance
-adds to alpha, and TOP has as many drains as its width needs. VCM is the source bus
-below the row, TOP and MID leave on met1 buses above the gate bar, and the body tap
-is VSS.
+``reset(w_top, w_mid, l, gap, drive, plate)`` is the block's reset switch: nfet fingers
+of w_mid/2 carrying VCM, TOP, VCM, ..., TOP, VCM, and gap um to their right VCM,
+MID, VCM, with every gate on RST. Every drain is one diffusion between two gates.
+MID has a single drain, the least junction capacitance that a transistor on it can
+bring, because MID's capacitance adds to alpha, and TOP has as many drains as its
+width needs. VCM is the source bus below the rows, TOP and MID leave on met1 buses
+above the gate bar, and the body tap is VSS. Below the rows stand an inverter of
+drive (nfet, pfet) um that makes RSTB from RST, with the pfet in its own n-well and
+tap on VDD, and a capacitor from RSTB to TOP: a met2 plate of plate (width, height)
+um on TOP over a met1 plate on RSTB 0.3 um larger on every side. The capacitor puts
+back on TOP the charge that the TOP nfets leave there as RST falls
+(``doc/cdac8.rst``). It is no device, so the schematic holds the nfets and the
+inverter, and the ports are TOP MID VCM RST VDD VSS.
 
 The switch slice
 ----------------
@@ -255,14 +261,16 @@ figures of ``signoff run signoff/cdac.toml --only drc,lvs,pex`` on 2026-12-24.
      - 42.2 um2
      - 9.15 fF
    * - ``reset_u6``, ``reset_u8``
-     - 4 um on TOP and 1 um on MID, 0.15 um, fingers of 0.5 um
-     - 5.26 x 2.24 um
-     - 11.7 um2
-     - 3.81 fF
+     - 4 um on TOP and 1 um on MID, 0.15 um, fingers of 0.5 um; inverter 0.5 and 1 um; TOP plate 3 x 4 um
+     - 7.23 x 7.76 um
+     - 56.0 um2 (2026-12-25)
+     - 11.53 fF (2026-12-25)
 
 The slices and the reset are drawn per unit variant, since their widths follow the
 unit (``doc/cdac8.rst``), and each appears in its own variant's run only. The reset is
-the same at both sizes today. The six inner slices (bits 1 to 6), which only the
+the same at both sizes today. Its row comes from the full signoff run of 2026-12-25,
+after the reset gained its inverter and compensating capacitor, and its wiring now
+holds the capacitor's 2.1 fF. The six inner slices (bits 1 to 6), which only the
 block uses, are run through drc and lvs by ``tests/test_switch.py``.
 
 The 1 um transmission gate is the pair whose on-resistance the design review quotes

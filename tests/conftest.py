@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -71,17 +72,22 @@ def signoff_checks(folder, cells, checks):
     return run.stdout + run.stderr
 
 
-def signoff_sim(bench, corners, out, unit="u6", schematic=True, root=ROOT, config="signoff/cdac.toml"):
+def signoff_sim(bench, corners, out, unit="u6", schematic=True, root=ROOT, config="signoff/cdac.toml", at=None):
     """Run folders by corner of one bench on cdac8's schematic, or on its extracted
-    netlist, with no mismatch sample.
+    netlist, with no mismatch sample, and with each parameter of at set to its one value.
 
     signoff sim also exits 1 when a figure misses its row, so the caller judges the
     run by the figures it reads from the folders.
     """
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
+    at = at or {}
+    settings = [word for name, value in at.items() for word in ("--at", f"{name}={value}")]
     command = ["signoff", "sim", config, bench, *(["--schematic"] if schematic else []),
-               "--corner", ",".join(corners), "--samples", "0", "-D", f"unit={unit}", "--out", str(out)]
+               "--corner", ",".join(corners), "--samples", "0", "-D", f"unit={unit}", "--out", str(out), *settings]
     run = subprocess.run(command, cwd=root, capture_output=True, text=True)
     print(run.stdout + run.stderr)
-    return {corner: Path(out) / "spec" / bench / corner for corner in corners}
+
+    # signoff names a run folder after its corner and each value it sets, read as a number
+    changes = "".join(f" {name}={float(value)}" for name, value in at.items())
+    return {corner: Path(out) / "spec" / bench / re.sub(r"[^\w.+-]", "_", corner + changes) for corner in corners}

@@ -450,7 +450,7 @@ def test_block_figures_by_hand(block_run):
         assert 0.1 < figures["cp_device_ff"] < 2.0
 
 
-WEIGHT_MISS = pytest.mark.xfail(strict=True, reason="u6 block: bit 7 at -0.054 LSB (tt) and -0.062 LSB (ff)")
+WEIGHT_MISS = pytest.mark.xfail(strict=True, reason="u6 block: bit 7 at -0.058 LSB (tt) and -0.066 LSB (ff)")
 
 
 @pytest.mark.parametrize("corner", ["tt_27", "ff_27"])

@@ -8,6 +8,7 @@ from cdac import build, plan, schematics, spice
 from tiles import RuleError, inverter, reset, switch_slice, tgate
 from tiles.array import overlap
 from tiles.kit import rule
+from tiles.mos import PLATE_MARGIN
 from tiles.switch import RING
 
 from conftest import ROOT, signoff_checks, write
@@ -103,6 +104,20 @@ def test_reset_holds_the_devices_of_its_schematic(unit):
 
 
 @pytest.mark.parametrize("unit", sorted(plan.UNITS))
+def test_compensation_plate_over_a_wider_plate(unit):
+    """TOP's met2 plate has the plan's size, and the met1 plate under it on RSTB reaches
+    past it by the margin on every side."""
+    cell = build.reset_tile(unit)
+    width, height = (round(side * 1000) for side in plan.RESET_PLATE)
+    plates = [shape[1:] for shape in cell.shapes if shape[0] == "met2"
+              and (shape[3] - shape[1], shape[4] - shape[2]) == (width, height)]
+    assert len(plates) == 1
+    x0, y0, x1, y1 = plates[0]
+    grown = (x0 - PLATE_MARGIN, y0 - PLATE_MARGIN, x1 + PLATE_MARGIN, y1 + PLATE_MARGIN)
+    assert ("met1", *grown) in cell.shapes
+
+
+@pytest.mark.parametrize("unit", sorted(plan.UNITS))
 @pytest.mark.parametrize("bit", BITS)
 def test_switch_widths_scale_with_the_units(unit, bit):
     fingers = plan.SWITCH_FINGERS[unit]
@@ -142,12 +157,13 @@ def test_ports_sit_where_the_bank_expects_them(sample):
 
 
 def strips_under(cell, rect):
-    """met1 strips that run from the diffusion up into the pin's bus, by their x span."""
+    """met1 strips that run from a diffusion up into the pin's bus, by their x span."""
     x0, y0, x1, _ = rect
-    diffusion = [shape for shape in cell.shapes if shape[0] == "diff"]
-    low, high = min(shape[2] for shape in diffusion), max(shape[4] for shape in diffusion)
+    diffusions = [shape[1:] for shape in cell.shapes if shape[0] == "diff"]
     return {(shape[1], shape[3]) for shape in cell.shapes
-            if shape[0] == "met1" and shape[2] <= low and shape[4] >= max(high, y0) and shape[1] < x1 and shape[3] > x0}
+            if shape[0] == "met1" and shape[1] < x1 and shape[3] > x0 and shape[4] >= y0
+            and any(dx0 <= shape[1] and shape[3] <= dx1 and shape[2] <= dy0 < dy1 <= shape[4]
+                    for dx0, dy0, dx1, dy1 in diffusions)}
 
 
 @pytest.mark.parametrize("w_top, top_drains", [(1.0, 1), (4.0, 4)])

@@ -124,6 +124,7 @@ RULES = _rules(
     ("npc.2", 270, "npc spacing"),
     ("li.5", 80, "li1 enclosure of licon on two opposite edges"),
     ("m1.2", 140, "met1 spacing"),
+    ("m1.3b", 280, "met1 spacing where either shape is wider than 3 um"),
     ("m2.2", 140, "met2 spacing"),
     ("nwell.2a", 1270, "nwell spacing"),
     ("m1.4", 30, "met1 enclosure of mcon"),

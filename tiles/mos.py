@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 
 from .cell import Cell, Device
-from .kit import RuleError, half_on_grid, rule, to_nm, um
-from .vias import column
+from .kit import RuleError, cut_between, half_on_grid, rule, to_nm, um
+from .vias import column, cut_array
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
@@ -30,9 +30,23 @@ TAP = CONTACT + 2 * rule("licon.5c")
 # buses: met1 as wide as over one row of mcon, and met2 over one via
 BUS = MCON + 2 * rule("m1.4")
 BUS2 = VIA + 2 * rule("via.5a")
+# met1 and met2 square round one via
+LANDING = VIA + 2 * rule("via.5a")
 
 # poly contacts on the gate bar keep Magic's distance to p+ diff, rounded up
 BAR_GAP = rule("licon.9") - rule("licon.8") + 5
+
+
+def centre(low, high):
+    return low + half_on_grid(high - low)
+
+
+def via(cell, x, y):
+    """One via centred on (x, y) with a met1 and a met2 landing."""
+    box = (x - LANDING // 2, y - LANDING // 2, x + LANDING // 2, y + LANDING // 2)
+    cell.add("met1", *box)
+    cell.add("met2", *box)
+    cut_array(cell, cut_between("met1", "met2"), *box)
 
 
 def finger_width(w, fingers):
@@ -465,13 +479,91 @@ def inverter(wn, wp, l, gap=None, name=None):
     return cell
 
 
-def reset(w_top, w_mid, l, gap=1.0, name=None):
-    """nfets from TOP and from MID to VCM, gates on RST, in fingers of w_mid/2.
+# the compensating capacitor's met1 plate reaches this far past its met2 plate
+PLATE_MARGIN = 300
+# a bus above a gate pad clears the via landing on it
+OVER_LANDING = rule("m1.2") + half_on_grid(LANDING - PAD)
+
+
+def pin_of_cell(cell, net):
+    """The lowest pin of net in cell."""
+    return min((pin.rect for pin in cell.pins if pin.net == net), key=lambda rect: rect[1])
+
+
+def moved_rect(rect, dx, dy):
+    x0, y0, x1, y1 = rect
+    return x0 + dx, y0 + dy, x1 + dx, y1 + dy
+
+
+def compensation(plate, length, l, drive):
+    """The inverter that makes RSTB from RST and a met1-met2 capacitor from RSTB to
+    TOP, on one p-tap, the pfet in its own n-well.
+
+    From the left: RST's pad, the inverter's pfet and nfet with their drains facing
+    under one poly bar, the capacitor and a VSS strap up from the tap. The met2 plate
+    on TOP is plate (width, height) in nm, and the met1 plate on RSTB reaches past it
+    on every side, so that the met2 plate's edges count as well.
+    """
+    n_finger, p_finger = finger_width(drive[0], 1), finger_width(drive[1], 1)
+    cell = Cell("compensation", ("TOP", "RST", "RSTB", "VDD", "VSS"))
+
+    inv_p = Row("pfet", 0, DIFF_Y, p_finger, length, ("VDD", "RSTB"), ("RST",))
+    inv_n = Row("nfet", inv_p.x1 + SIDE_GAP, DIFF_Y, n_finger, length, ("RSTB", "VSS"), ("RST",))
+    inv_p.draw(cell)
+    inv_n.draw(cell)
+    inv_bar_y = max(inv_n.top, inv_p.top) + BAR_GAP
+    inv_pad = inv_p.bar(cell, [0], inv_bar_y, "left", "RST", (inv_p.gate_left(0), inv_n.gate_left(0) + length))
+    cell.add("poly", inv_n.gate_left(0), inv_n.top, inv_n.gate_left(0) + length, inv_bar_y)
+
+    _, n_metal = tap(cell, "pfet", inv_pad[0], inv_p.x1, 0, "VDD")
+    source = bus(cell, inv_p.strips("VDD"), SOURCE_BUS_Y, SOURCE_BUS_Y + BUS, "VDD", (SOURCE_BUS_Y, DIFF_Y))
+    tie_source(cell, source, n_metal)
+    nwell(cell, inv_pad[0], 0, inv_p.x1, inv_p.top)
+
+    # the capacitor right of the nfet, above the met1 of the tap drawn below
+    width, height = plate
+    tap_top = rule("licon.5c") + CONTACT + rule("m1.4")
+    x0, y0 = inv_n.strips("VSS")[0][1] + rule("m1.3b"), tap_top + rule("m1.3b")
+    lower = (x0, y0, x0 + width + 2 * PLATE_MARGIN, y0 + height + 2 * PLATE_MARGIN)
+    upper = (lower[0] + PLATE_MARGIN, lower[1] + PLATE_MARGIN, lower[2] - PLATE_MARGIN, lower[3] - PLATE_MARGIN)
+    cell.add("met1", *lower)
+    cell.add("met2", *upper)
+    cell.add_pin("TOP", "met2", *upper)
+
+    # RSTB from the inverter's drains over the nfet into the lower plate
+    inv_drain_y = inv_pad[3] + OVER_LANDING
+    for strip_x0, strip_x1 in inv_p.strips("RSTB") + inv_n.strips("RSTB"):
+        cell.add("met1", strip_x0, DIFF_Y, strip_x1, inv_drain_y + BUS)
+    cell.add("met1", inv_p.strips("RSTB")[0][0], inv_drain_y, lower[0], inv_drain_y + BUS)
+
+    # one tap from the nfet on under the capacitor to a strap that the reset joins to its own tap
+    top = max(lower[3], inv_drain_y + BUS)
+    strap_x = lower[2] + rule("m1.3b")
+    _, p_metal = tap(cell, "nfet", inv_n.x0, strap_x + PAD, 0, "VSS")
+    source = bus(cell, inv_n.strips("VSS"), SOURCE_BUS_Y, SOURCE_BUS_Y + BUS, "VSS", (SOURCE_BUS_Y, DIFF_Y))
+    tie_source(cell, source, p_metal)
+    strap = (strap_x, p_metal[1], strap_x + PAD, top)
+    cell.add("met1", *strap)
+    cell.add_pin("VSS", "met1", *strap)
+
+    cell.devices += finger_devices("XIN", ("RSTB", "RST", "VSS", "VSS"), "nfet", n_finger, l, 1)
+    cell.devices += finger_devices("XIP", ("RSTB", "RST", "VDD", "VDD"), "pfet", p_finger, l, 1)
+    return cell
+
+
+def reset(w_top, w_mid, l, gap=1.0, drive=(0.5, 1.0), plate=(3.0, 4.0), name=None):
+    """nfets from TOP and from MID to VCM, gates on RST, in fingers of w_mid/2, and
+    below them a capacitor that takes back the charge TOP's nfets leave on TOP as they
+    open.
 
     TOP's row carries VCM, TOP, VCM, ..., TOP, VCM, and MID's row, gap um to its
     right, VCM, MID, VCM. MID thus has one drain, the least junction capacitance that
     a transistor on it can bring, and the gap keeps TOP's drains off it. The rows
     share the gate bar, the VCM bus and the tap.
+
+    The capacitor is a met2 plate of plate (width, height) um on TOP over a met1 plate
+    on RSTB, which an inverter of drive (nfet, pfet) um makes from RST. Both stand
+    under TOP's row with a tap of their own and join the rows on met2.
     """
     length = gate_length(l)
     finger = finger_width(w_mid, 2)
@@ -482,7 +574,8 @@ def reset(w_top, w_mid, l, gap=1.0, name=None):
     if top_fingers != int(top_fingers) or top_fingers < 2 or top_fingers % 2:
         raise ValueError(f"w_top = {w_top} um is no even number of fingers of {um(finger)} um")
     pairs = int(top_fingers) // 2
-    cell = Cell(name or f"reset_t{w_top:g}_m{w_mid:g}_l{l:g}".replace(".", "p"), ("TOP", "MID", "VCM", "RST", "VSS"))
+    cell = Cell(name or f"reset_t{w_top:g}_m{w_mid:g}_l{l:g}".replace(".", "p"),
+                ("TOP", "MID", "VCM", "RST", "VDD", "VSS"))
 
     top_row = Row("nfet", 0, DIFF_Y, finger, length, ("VCM",) + ("TOP", "VCM") * pairs, ("RST",) * (2 * pairs))
     mid_row = Row("nfet", top_row.x1 + space, DIFF_Y, finger, length, ("VCM", "MID", "VCM"), ("RST",) * 2)
@@ -496,10 +589,52 @@ def reset(w_top, w_mid, l, gap=1.0, name=None):
 
     bus(cell, top_row.strips("VCM") + mid_row.strips("VCM"), SOURCE_BUS_Y, SOURCE_BUS_Y + BUS, "VCM",
         (SOURCE_BUS_Y, DIFF_Y))
-    drain_y = pad[3] + rule("m1.2")
-    for row, net in ((top_row, "TOP"), (mid_row, "MID")):
-        bus(cell, row.strips(net), drain_y, drain_y + BUS, net, (row.y0, drain_y + BUS))
+    drain_y = pad[3] + OVER_LANDING
+    top_bus = bus(cell, top_row.strips("TOP"), drain_y, drain_y + BUS, "TOP", (DIFF_Y, drain_y + BUS))
+    bus(cell, mid_row.strips("MID"), drain_y, drain_y + BUS, "MID", (DIFF_Y, drain_y + BUS))
     tap(cell, "nfet", pad[0], mid_row.x1, 0, "VSS")
+
+    # the capacitor and its inverter below the rows, left edges level
+    main_tap = pin_of_cell(cell, "VSS")
+    lower = compensation(tuple(to_nm("plate", side) for side in plate), length, l, drive)
+    half = LANDING // 2
+    dx = min(shape[1] for shape in cell.shapes) - min(shape[1] for shape in lower.shapes)
+    dy = min(shape[2] for shape in cell.shapes) - rule("m1.2") - lower.bbox()[3]
+
+    # the met2 plate rises to TOP's bus at the first drain above it, so a short row
+    # moves the capacitor left until its plate starts under the last drain
+    plate_x0, _, plate_x1, _ = pin_of_cell(lower, "TOP")
+    drains = [centre(*strip) for strip in top_row.strips("TOP")]
+    if not any(plate_x0 + dx + half <= x <= plate_x1 + dx - half for x in drains):
+        dx = drains[-1] - half - plate_x0
+    cell.merge(lower, dx, dy, {port: port for port in lower.ports}, "")
+    for pin in lower.pins:
+        if pin.net in ("VDD", "VSS"):
+            cell.add_pin(pin.net, pin.layer, *moved_rect(pin.rect, dx, dy))
+
+    lower_top = moved_rect(pin_of_cell(lower, "TOP"), dx, dy)
+    top_x = next(x for x in drains if lower_top[0] + half <= x <= lower_top[2] - half)
+    upper_y = centre(top_bus[1], top_bus[3])
+    via(cell, top_x, upper_y)
+    cell.add("met2", top_x - half, lower_top[3] - LANDING, top_x + half, upper_y)
+
+    # The inverter's input rises to RST's pad on met2 over the rows' first source, so
+    # that the room left of the pad stays free for VCM's route out.
+    inv_pad = moved_rect(pin_of_cell(lower, "RST"), dx, dy)
+    inv_x, inv_y = centre(inv_pad[0], inv_pad[2]), centre(inv_pad[1], inv_pad[3])
+    rst_x, rst_y = centre(pad[0], pad[2]), centre(pad[1], pad[3])
+    link_x = centre(*top_row.strip(0))
+    via(cell, inv_x, inv_y)
+    via(cell, rst_x, rst_y)
+    cell.add("met2", inv_x - half, inv_y - half, link_x + half, inv_y + half)
+    cell.add("met2", link_x - half, inv_y - half, link_x + half, rst_y + half)
+    cell.add("met2", rst_x - half, rst_y - half, link_x + half, rst_y + half)
+
+    # the strap from the capacitor's tap up to the rows', and along to it
+    strap = max((moved_rect(pin.rect, dx, dy) for pin in lower.pins if pin.net == "VSS"),
+                key=lambda rect: rect[3] - rect[1])
+    cell.add("met1", strap[0], strap[1], strap[2], main_tap[3])
+    cell.add("met1", min(strap[0], main_tap[2] - PAD), main_tap[1], max(strap[2], main_tap[0] + PAD), main_tap[3])
 
     cell.devices += finger_devices("XT", ("TOP", "RST", "VCM", "VSS"), "nfet", finger, l, 2 * pairs)
     cell.devices += finger_devices("XM", ("MID", "RST", "VCM", "VSS"), "nfet", finger, l, 2)

@@ -3,13 +3,10 @@
 from dataclasses import dataclass
 
 from .cell import Cell
-from .kit import cut_between, half_on_grid, rule, um
-from .mos import BUS, inverter, mos, tgate, tie_source
+from .kit import rule, um
+from .mos import BUS, LANDING, centre, inverter, mos, tgate, tie_source, via
 from .ring import CLEAR, guard_ring
-from .vias import cut_array
 
-# met1 and met2 square round one via
-LANDING = rule("via.1a") + 2 * rule("via.5a")
 TRACK = LANDING + rule("m2.2")
 
 # The nfets stand in a p-tap ring and the pfets in an n-well ring, 0.29 um wide.
@@ -41,18 +38,6 @@ class Part:
         """The port's lowest pin, where the part is placed."""
         x0, y0, x1, y1 = min((pin.rect for pin in self.cell.pins if pin.net == port), key=lambda rect: rect[1])
         return x0, y0 + self.y, x1, y1 + self.y
-
-
-def centre(low, high):
-    return low + half_on_grid(high - low)
-
-
-def via(cell, x, y):
-    """One via centred on (x, y) with a met1 and a met2 landing."""
-    box = (x - LANDING // 2, y - LANDING // 2, x + LANDING // 2, y + LANDING // 2)
-    cell.add("met1", *box)
-    cell.add("met2", *box)
-    cut_array(cell, cut_between("met1", "met2"), *box)
 
 
 def column(cell, x, y0, y1):

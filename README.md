@@ -64,6 +64,10 @@ The vxx bench (`benches/vxx.sp`, written by `cdac/vxx.py`, with the post script
 `benches/vxx.py`) reads V(TOP) at the 74 carry and end codes, each after its own
 reset, and gives the INL, DNL, missing-code, INL-prediction and corrected-INL rows.
 `doc/vxx.rst` describes it and gives its figures at every corner on both sizes.
+The conversion bench (`benches/convert.sp`, written by `cdac/convert.py`, with the
+post script `benches/convert.py`) runs a whole conversion at 67.5 mV and 1.1975 V,
+deciding each trial from V(TOP) against VCM, and holds the final code and TOP's drift
+to our own rows; `doc/cdac8.rst` gives its figures.
 `signoff/pending` lists every row and part of the specification that is still open.
 
 ## Set-up
@@ -75,19 +79,24 @@ and KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signof
 make          # Python packages into build/venv, every layout into build/UNIT/gds
 make test     # the tests, the model bench, our connectivity check on every via stack, strap
               # and guard ring, the ring check on every guard ring, then the settle,
-              # sampling and vxx figures of the block's schematic at both sizes
+              # sampling, vxx and conversion figures of the block's schematic at both sizes
 ```
 
 `make netlist` rewrites the committed schematics under `netlist/` from the sizing
-plan, `make decks` the V_xx deck, and `make rings` runs the ring check alone on the rings already built. `make
+plan, `make decks` the V_xx and conversion decks, and `make rings` runs the ring check alone on the rings already built. `make
 coupling` extracts the block's array at both sizes and prints its coupling report,
 `make ron` extracts both transmission gates and writes their on-resistance table
 (`doc/tgate_ron.rst`), and `make sample-switch` runs the schematic-level sampling
 study of `doc/design_review.rst`. `make settle`, `make sampling`, `make handoff`,
-`make bits` and `make vxx` run the block's benches on its schematic at both sizes
-through `signoff sim`: the MSB and carry settling, the sampling error after 100 ns,
-TOP and MID through the hand-off to the MSB trial at ff 85 C and ss -40 C, each bit's
-switch settling, and the V_xx codes at tt 27 C, ss -40 C and ff 85 C. `make
+`make bits`, `make vxx` and `make convert` run the block's benches on its schematic
+at both sizes through `signoff sim`: the MSB and carry settling, the sampling error
+after 100 ns, TOP and MID through the hand-off to the MSB trial at ff 85 C and
+ss -40 C, each bit's switch settling, and the V_xx codes and whole conversions at
+tt 27 C, ss -40 C and ff 85 C. `make sweep` runs all 256 codes and the short code set
+on the extracted block at all nine corners on both sizes and prints them side by side
+(`doc/vxx.rst`); it takes several minutes and is not part of `make test`. `make
+mid-metal` builds a copy of the project with the MID-metal fault and lists its alpha
+and INL at every corner of both sizes. `make
 vxx-time` records the run time of one extracted vxx run on one thread in
 `build/bench/vxx_time.txt`, and `make vxx-study` runs the vxx bench beside a copy at
 a tenfold tighter reltol and one with a late read (`doc/vxx.rst`).
@@ -96,7 +105,9 @@ the smaller transmission gate, also on copies that carry a planted case
 (`tests/cases/`, `tests/faults/`), `signoff run --only drc` on transistor tiles placed
 inside guard rings, `signoff run --only drc,lvs` on the six switch slices that only the
 block uses, and `signoff sim` on the block's schematic, its parasitics bench, and the
-vxx bench on the extracted block and on copies that carry the two INL faults. `make`
+vxx bench on the extracted block and on copies that carry the two INL faults, the
+conversion bench on the schematic, and the parasitics bench on copies with and without
+the MID-metal fault. `make`
 installs gdstk, numpy, sympy and pytest from PyPI.
 jinja2 (extra `datasheet`) is declared in `pyproject.toml` and joins the install
 when the datasheet writer that imports it is built.
