@@ -219,7 +219,7 @@ class Block:
 
         # VCM's landing stands beyond the end of its bus, m1.2 above the tap
         vcm = moved(pin_of(reset_cell, "VCM"), dx, dy)
-        # the rows' tap, above the dummy's
+        # the rows' tap, above the capacitor's
         tap = moved(max((pin.rect for pin in reset_cell.pins if pin.net == "VSS"), key=lambda rect: rect[1]), dx, dy)
         vcm_y0 = tap[3] + rule("m1.2")
         vcm_x1 = rst_landing[2] + COLUMN // 2
