@@ -5,6 +5,7 @@ from pathlib import Path
 
 from tiles import Cell, RouteError, guard_ring, mim_unit, mos, pair, reset, strap, switch_slice, tgate, via_stack
 from tiles.array import CHANNEL, Group, Node, cc_array
+from tiles.cell import moved, pin_of
 from tiles.kit import half_on_grid, rule, um
 from tiles.ring import CLEAR
 from tiles.switch import LANDING, centre, via
@@ -72,21 +73,8 @@ def centred(x, y, width, height):
     return x0, y0, x0 + width, y0 + height
 
 
-def moved(rect, dx, dy):
-    x0, y0, x1, y1 = rect
-    return x0 + dx, y0 + dy, x1 + dx, y1 + dy
-
-
 def union(*rects):
     return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
-
-
-def pin_of(cell, net, layer=None):
-    """The lowest pin of net in cell."""
-    pins = [pin.rect for pin in cell.pins if pin.net == net and layer in (None, pin.layer)]
-    if not pins:
-        raise RouteError(f"{cell.name} has no pin {net}")
-    return min(pins, key=lambda rect: rect[1])
 
 
 def cut(cell, layer, x, y):

@@ -7,6 +7,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from cdac.measure import read_named
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -70,6 +72,12 @@ def signoff_checks(folder, cells, checks):
     run = subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", checks, "-v"],
                          cwd=ROOT, capture_output=True, text=True)
     return run.stdout + run.stderr
+
+
+def command_figures(folder, names):
+    """Figures that a command bench printed in its run folder's command.log, each once."""
+    text = (folder / "command.log").read_text()
+    return {name: read_named(text, name, [name])[name] for name in names}
 
 
 def signoff_sim(bench, corners, out, unit="u6", schematic=True, root=ROOT, config="signoff/cdac.toml", at=None):

@@ -4,10 +4,9 @@ import gdstk
 import pytest
 
 from cdac import plan
-from cdac.measure import read_named
 from tiles import mim_capacitance
 
-from conftest import ROOT, project_copy, signoff_sim
+from conftest import ROOT, command_figures, project_copy, signoff_sim
 
 PATCH = ROOT / "tests" / "faults" / "mid_metal.patch"
 MET4 = (71, 20)
@@ -22,11 +21,6 @@ EDGE_CAP = 70.52e-18
 # is about 5% above. 15% holds that with room, and a factor of 2 either way still
 # misses by 50% or more.
 TOLERANCE = 0.15
-
-
-def printed(folder, names):
-    text = (folder / "command.log").read_text()
-    return {name: read_named(text, name, [name])[name] for name in names}
 
 
 def met4_rectangles(path):
@@ -64,7 +58,7 @@ def test_added_alpha_by_hand(block_pair):
 
     cu = mim_capacitance(side, side)[0]
     by_hand = (width * height * AREA_CAP + 2 * (width + height) * EDGE_CAP) / cu
-    alpha = {name: printed(run, ["alpha_lsb_node"])["alpha_lsb_node"] for name, run in runs.items()}
+    alpha = {name: command_figures(run, ["alpha_lsb_node"])["alpha_lsb_node"] for name, run in runs.items()}
     extracted = alpha["patched"] - alpha["clean"]
     print(f"{unit} tt 27 C: plate {width:g} x {height:g} um, added alpha {by_hand:.4f} by hand and "
           f"{extracted:.4f} extracted ({alpha['clean']:.4f} to {alpha['patched']:.4f})")
@@ -73,6 +67,6 @@ def test_added_alpha_by_hand(block_pair):
 
 def test_plate_stays_out_of_top_reach(block_pair):
     unit, _, runs = block_pair
-    coupling = {name: printed(run, ["c_mid_top_ff"])["c_mid_top_ff"] for name, run in runs.items()}
+    coupling = {name: command_figures(run, ["c_mid_top_ff"])["c_mid_top_ff"] for name, run in runs.items()}
     print(f"{unit} tt 27 C: MID to TOP {coupling['clean']:.4f} fF clean and {coupling['patched']:.4f} fF patched")
     assert coupling["patched"] == pytest.approx(coupling["clean"], abs=0.01)

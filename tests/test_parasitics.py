@@ -13,6 +13,8 @@ from cdac.coupling import Bit, CouplingError, Report
 from cdac.measure import MeasureError, read_named, run_ngspice
 from cdac.parasitics import CLOSURE, MID, TOP, Block, Figures, ParasiticsError
 
+from conftest import command_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "parasitics_2_2.spice"
 CELL = "block_2_2"
@@ -431,10 +433,8 @@ def block_run(request, tmp_path_factory):
 
 
 def printed(folder):
-    names = ["cp_wiring_ff", "cp_device_ff", "cp_mid_ff", "cu_ff", "c_mid_top_ff", "worst_weight_error_lsb",
-             "alpha_lsb_node"]
-    text = (folder / "command.log").read_text()
-    return {name: read_named(text, name, [name])[name] for name in names}
+    return command_figures(folder, ["cp_wiring_ff", "cp_device_ff", "cp_mid_ff", "cu_ff", "c_mid_top_ff",
+                                    "worst_weight_error_lsb", "alpha_lsb_node"])
 
 
 def test_block_figures_by_hand(block_run):

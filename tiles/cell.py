@@ -8,6 +8,19 @@ import gdstk
 from .kit import GRID_NM, LAYERS, METALS, half_on_grid, um
 
 
+def moved(rect, dx, dy):
+    x0, y0, x1, y1 = rect
+    return x0 + dx, y0 + dy, x1 + dx, y1 + dy
+
+
+def pin_of(cell, net, layer=None):
+    """The lowest pin of net in cell, on layer if one is given."""
+    pins = [pin.rect for pin in cell.pins if pin.net == net and layer in (None, pin.layer)]
+    if not pins:
+        raise ValueError(f"{cell.name} has no pin {net}")
+    return min(pins, key=lambda rect: rect[1])
+
+
 @dataclass(frozen=True)
 class Pin:
     net: str

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .cell import Cell, Device
+from .cell import Cell, Device, moved, pin_of
 from .kit import RuleError, cut_between, half_on_grid, rule, to_nm, um
 from .vias import column, cut_array
 
@@ -485,16 +485,6 @@ PLATE_MARGIN = 300
 OVER_LANDING = rule("m1.2") + half_on_grid(LANDING - PAD)
 
 
-def pin_of_cell(cell, net):
-    """The lowest pin of net in cell."""
-    return min((pin.rect for pin in cell.pins if pin.net == net), key=lambda rect: rect[1])
-
-
-def moved_rect(rect, dx, dy):
-    x0, y0, x1, y1 = rect
-    return x0 + dx, y0 + dy, x1 + dx, y1 + dy
-
-
 def compensation(plate, length, l, drive):
     """The inverter that makes RSTB from RST and a met1-met2 capacitor from RSTB to
     TOP, on one p-tap, the pfet in its own n-well.
@@ -595,7 +585,7 @@ def reset(w_top, w_mid, l, gap=1.0, drive=(0.5, 1.0), plate=(3.0, 4.0), name=Non
     tap(cell, "nfet", pad[0], mid_row.x1, 0, "VSS")
 
     # the capacitor and its inverter below the rows, left edges level
-    main_tap = pin_of_cell(cell, "VSS")
+    main_tap = pin_of(cell, "VSS")
     lower = compensation(tuple(to_nm("plate", side) for side in plate), length, l, drive)
     half = LANDING // 2
     dx = min(shape[1] for shape in cell.shapes) - min(shape[1] for shape in lower.shapes)
@@ -603,16 +593,16 @@ def reset(w_top, w_mid, l, gap=1.0, drive=(0.5, 1.0), plate=(3.0, 4.0), name=Non
 
     # the met2 plate rises to TOP's bus at the first drain above it, so a short row
     # moves the capacitor left until its plate starts under the last drain
-    plate_x0, _, plate_x1, _ = pin_of_cell(lower, "TOP")
+    plate_x0, _, plate_x1, _ = pin_of(lower, "TOP")
     drains = [centre(*strip) for strip in top_row.strips("TOP")]
     if not any(plate_x0 + dx + half <= x <= plate_x1 + dx - half for x in drains):
         dx = drains[-1] - half - plate_x0
     cell.merge(lower, dx, dy, {port: port for port in lower.ports}, "")
     for pin in lower.pins:
         if pin.net in ("VDD", "VSS"):
-            cell.add_pin(pin.net, pin.layer, *moved_rect(pin.rect, dx, dy))
+            cell.add_pin(pin.net, pin.layer, *moved(pin.rect, dx, dy))
 
-    lower_top = moved_rect(pin_of_cell(lower, "TOP"), dx, dy)
+    lower_top = moved(pin_of(lower, "TOP"), dx, dy)
     top_x = next(x for x in drains if lower_top[0] + half <= x <= lower_top[2] - half)
     upper_y = centre(top_bus[1], top_bus[3])
     via(cell, top_x, upper_y)
@@ -620,7 +610,7 @@ def reset(w_top, w_mid, l, gap=1.0, drive=(0.5, 1.0), plate=(3.0, 4.0), name=Non
 
     # The inverter's input rises to RST's pad on met2 over the rows' first source, so
     # that the room left of the pad stays free for VCM's route out.
-    inv_pad = moved_rect(pin_of_cell(lower, "RST"), dx, dy)
+    inv_pad = moved(pin_of(lower, "RST"), dx, dy)
     inv_x, inv_y = centre(inv_pad[0], inv_pad[2]), centre(inv_pad[1], inv_pad[3])
     rst_x, rst_y = centre(pad[0], pad[2]), centre(pad[1], pad[3])
     link_x = centre(*top_row.strip(0))
@@ -631,7 +621,7 @@ def reset(w_top, w_mid, l, gap=1.0, drive=(0.5, 1.0), plate=(3.0, 4.0), name=Non
     cell.add("met2", rst_x - half, rst_y - half, link_x + half, rst_y + half)
 
     # the strap from the capacitor's tap up to the rows', and along to it
-    strap = max((moved_rect(pin.rect, dx, dy) for pin in lower.pins if pin.net == "VSS"),
+    strap = max((moved(pin.rect, dx, dy) for pin in lower.pins if pin.net == "VSS"),
                 key=lambda rect: rect[3] - rect[1])
     cell.add("met1", strap[0], strap[1], strap[2], main_tap[3])
     cell.add("met1", min(strap[0], main_tap[2] - PAD), main_tap[1], max(strap[2], main_tap[0] + PAD), main_tap[3])
