@@ -4,9 +4,10 @@ PY := $(VENV)/bin/python
 UNITS := u6 u8
 
 .PHONY: all layouts netlist decks test rings model-bench coupling signoff sample-switch ron clean \
-        settle sampling handoff bits vxx convert block-figures vxx-time vxx-study sweep mid-metal
+        settle sampling handoff bits vxx convert block-figures vxx-time vxx-study sweep mid-metal \
+        lef lef-update lef-check
 
-all: layouts
+all: layouts lef
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -16,6 +17,20 @@ $(VENV)/installed: pyproject.toml
 
 layouts: $(VENV)/installed
 	for unit in $(UNITS); do $(PY) -m cdac.build $$unit || exit 1; done
+
+# the abstract of every listed cell into build/UNIT/lef, and its committed copy into lef/UNIT
+lef: $(VENV)/installed
+	for unit in $(UNITS); do $(PY) -m cdac.build $$unit --views lef || exit 1; done
+
+lef-update: lef
+	for unit in $(UNITS); do \
+	  mkdir -p lef/$$unit && rm -f lef/$$unit/*.lef && cp build/$$unit/lef/*.lef lef/$$unit/ || exit 1; \
+	done
+
+# the committed abstracts read into OpenROAD over the kit's technology LEF, one size at a time
+TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+lef-check: $(VENV)/installed
+	for unit in $(UNITS); do $(PY) -m tiles.lef_check --tech $(TECH_LEF) lef/$$unit/*.lef || exit 1; done
 
 # rewrites the committed schematics from the sizing plan
 netlist: $(VENV)/installed
@@ -36,6 +51,7 @@ test: all
 	  done; \
 	done
 	$(MAKE) --no-print-directory rings
+	$(MAKE) --no-print-directory lef-check
 	$(MAKE) --no-print-directory block-figures
 
 # every guard ring closed in tap, li1 and met1; reads the layouts as built

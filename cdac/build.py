@@ -1,4 +1,4 @@
-"""Draw every signed-off cell of one unit variant into build/UNIT/gds."""
+"""Draw every signed-off cell of one unit variant into build/UNIT/gds, and its LEF into build/UNIT/lef."""
 
 import argparse
 from pathlib import Path
@@ -7,6 +7,8 @@ from tiles import Cell, RouteError, guard_ring, mim_unit, mos, pair, reset, stra
 from tiles.array import CHANNEL, Group, Node, cc_array
 from tiles.cell import moved, pin_of
 from tiles.kit import half_on_grid, rule, um
+from tiles.lef import lef_text
+from tiles.mos import drain_bus
 from tiles.ring import CLEAR
 from tiles.switch import LANDING, centre, via
 
@@ -46,6 +48,9 @@ def cells(unit):
     drawn += [bank_slice(bit, unit) for bit in plan.SLICE_CELLS]
     drawn.append(reset_tile(unit))
     return drawn
+
+
+GENERATOR = "cdac/build.py with tiles/lef.py"
 
 
 # Block assembly: the tiles are copied in unchanged and the code below adds routing.
@@ -137,6 +142,9 @@ class Block:
     def __init__(self, unit):
         self.unit = unit
         self.cell = Cell("cdac8", tuple(BLOCK_PORTS.split()))
+        self.cell.use("INPUT", "ANALOG", "VREF", "VIN", "VCM")
+        self.cell.use("OUTPUT", "ANALOG", "TOP")
+        self.cell.use("INPUT", "SIGNAL", "RST", "SAMP", *(port for port in self.cell.ports if port[:2] in ("DP", "DN")))
         self.array = array(unit)
         self.bits = range(len(plan.LSB_UNITS) + len(plan.MSB_UNITS))
         self.slices = {bit: bank_slice(bit, unit) for bit in self.bits}
@@ -182,7 +190,8 @@ class Block:
 
         # drain landings up to met4 on each drain bus, TOP's at the far end from MID
         top_landing = (local_top[2] - STACK, local_top[1], local_top[2], local_top[1] + STACK)
-        mid_landing = centred(centre(local_mid[0], local_mid[2]), local_mid[1] + STACK // 2, STACK, STACK)
+        mid_bus = drain_bus(local_mid)
+        mid_landing = centred(centre(mid_bus[0], mid_bus[2]), mid_bus[1] + STACK // 2, STACK, STACK)
         # VDD for the reset's inverter arrives on met4 under its n-tap
         local_vdd = pin_of(reset_cell, "VDD")
         vdd_landing = centred(centre(local_vdd[0], local_vdd[2]), local_vdd[1] - STACK // 2, STACK, STACK)
@@ -249,6 +258,12 @@ class Block:
         for band_y in (outer[1] + RING_WIDTH // 2, outer[3] - RING_WIDTH // 2):
             self.stack("VSS", "met1", "met4", centred(shield_x, band_y, STACK, STACK))
         self.outline = union(self.outline, strip)
+
+        # TOP and MID run on met4 from the array down to the reset, so the abstract keeps
+        # a user's met4 and met5 off them there as it does over the array
+        below = union(outer, strip)
+        for layer in ("met4", "met5"):
+            self.cell.block(layer, below[0], below[1], below[2], self.array.bbox()[1])
 
     def right_spine(self):
         """TOP's met4 spine right of the array's last column."""
@@ -431,13 +446,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("unit", choices=sorted(plan.UNITS))
     parser.add_argument("--out", type=Path, default=Path("build"))
+    parser.add_argument("--views", nargs="+", choices=("gds", "lef"), default=["gds"])
     args = parser.parse_args(argv)
 
-    # draw all before writing any, so a rule error leaves nothing behind
+    # draw all, and write every abstract in memory, before writing any file, so a rule
+    # error or a pin that no router could reach leaves nothing behind
     drawn = [*cells(args.unit), Block(args.unit).draw()]
-    for cell in drawn:
-        cell.write_gds(args.out / args.unit / "gds" / f"{cell.name}.gds")
-    print(f"{args.unit}: wrote {len(drawn)} cells to {args.out / args.unit / 'gds'}")
+    abstracts = {cell.name: lef_text(cell, GENERATOR) for cell in drawn} if "lef" in args.views else {}
+    for view in args.views:
+        folder = args.out / args.unit / view
+        for cell in drawn:
+            if view == "gds":
+                cell.write_gds(folder / f"{cell.name}.gds")
+            else:
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / f"{cell.name}.lef").write_text(abstracts[cell.name])
+        print(f"{args.unit}: wrote {len(drawn)} cells to {folder}")
 
 
 if __name__ == "__main__":

@@ -65,7 +65,10 @@ A track runs from the node's nearest spine past the far edge of every plate that
 serves, so each unit sees its track along its whole edge. The spines run in the
 channels between columns to the array's edge. In the block, MID has one spine
 between core columns 1 and 2 that leaves at the bottom, and TOP has one on each side,
-joined along the top edge.
+joined along the top edge. A node that leaves by a spine has its met4 pin on the
+spine's last 0.8 um, the shortest 0.3 um wide pin that holds met4's 0.24 um2. The
+array's LEF obstructs met4 and met5 over its whole outline but for those pins
+(``doc/views.rst``).
 
 A shield lies in the middle position wherever the two nodes' tracks share a channel,
 because MID-to-TOP capacitance adds to Cs. The tracks of the nodes listed in

@@ -44,6 +44,10 @@ Ports
      - input
      - high: bottom plate of bit i on VSS
 
+The LEF abstract (``lef/u6/cdac8.lef``, ``lef/u8/cdac8.lef``) gives each port the
+same direction, and ``doc/views.rst`` gives the layer and edge of each pin and the
+met4 and met5 that the abstract keeps clear over the array and the reset.
+
 Schematic
 ---------
 

@@ -303,6 +303,20 @@ conversion bench. T6 comes with the LEF.
      - ``make vxx-time``: 12.4 s on u6 and 13.2 s on u8 on one thread, against
        the plan's 15 s. The read time and its residue of 0.0002 LSB at ss -40 C
        are in ``doc/vxx.rst``.
+   * - T6
+     - The LEF put only drawn metal under OBS, and over the array met4 holds only
+       the pads and joins. A user's met4 wire across a unit couples about 1 fF into
+       TOP, so one 1.8 V edge moves TOP by about 0.3 LSB, and two crossings use more
+       than the conversion's 0.37 LSB of decision margin.
+     - medium
+     - The array's abstract obstructs met4 and met5 over its whole outline, with
+       only its TOP and MID pins left open, and cdac8's over the array and over the
+       reset, where TOP and MID leave the array on met4.
+     - ``tests/test_lef.py`` checks on both sizes that the outline is covered on
+       met5 by OBS, and on met4 by OBS and the two pins, in the abstracts of the
+       array and of cdac8. ``doc/views.rst`` gives the hand estimate (0.15 fF of
+       area and 0.85 fF of edge a unit, 0.32 LSB on u6) and the obstructed
+       rectangles.
    * - T7
      - TOP leaks downward at VIN = 67.5 mV, so a signed drift is negative, and
        signoff fails a figure that meets a lone maximum only by being negative.

@@ -27,7 +27,8 @@ The single device and the transmission gate
 
 ``mos(kind, w, l, fingers)`` stacks, from the bottom: the body tap, the source bus,
 the row, the gate bar with its pad on the left, and the drain bus. All buses and
-pins are on met1. The tap of an nfet is p+ in the substrate, and a pfet sits in an
+pins are on met1. A bus over a single strip is too small for met1's 0.083 um2, so its
+pin runs on along the strip towards the diffusion to 0.26 x 0.32 um. The tap of an nfet is p+ in the substrate, and a pfet sits in an
 n-well that encloses its diffusion and an n+ tap by 0.18 um, so every n-well holds a
 contacted tap (Magic's nwell.4).
 

@@ -146,13 +146,6 @@ def test_written_gds_carries_pins_and_labels(tmp_path):
     assert len(capm) == 1 and capm[0].area() == pytest.approx(36.0)
 
 
-def test_lef_data_is_relative_to_the_cell_origin():
-    data = mim_unit(6.0, 6.0).lef_data()
-    assert data["size"] == (6.57, 6.28)
-    assert data["pins"]["TOP"] == [("met4", 2.68, 2.39, 4.18, 3.89)]
-    assert set(data["obstructions"]) == {"met2", "met3", "met4"}
-
-
 def test_grid_conversion():
     assert to_nm("x", 0.3) == 300
     assert to_nm("x", 6) == 6000

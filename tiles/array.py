@@ -9,7 +9,7 @@ met4 beside them where two nodes meet.
 from dataclasses import dataclass
 
 from .cell import Cell, Device
-from .kit import RuleError, cut_between, half_on_grid, rule, to_nm, um
+from .kit import RuleError, cut_between, half_on_grid, pin_length, rule, to_nm, um
 from .mim import MODEL, shifted, unit_shapes
 from .vias import cut_array
 
@@ -131,7 +131,13 @@ def cc_array(name, w, l, pitch, core, groups, nodes, dummy=".", shield="VSS", ri
     drawing = ArrayDrawing(name, unit, to_nm("pitch", pitch), grid, groups, nodes, shield, shield_tracks)
     drawing.draw()
     check_routes(drawing)
-    return drawing.cell
+
+    # A user's met4 or met5 wire over a unit couples about 1 fF into its top plate, so
+    # the abstract obstructs both over the whole array, drawn metal or not.
+    cell = drawing.cell
+    for layer in ("met4", "met5"):
+        cell.block(layer, *cell.bbox())
+    return cell
 
 
 class ArrayDrawing:
@@ -154,6 +160,8 @@ class ArrayDrawing:
         self.sites = [self.site(row, column) for row in range(self.rows) for column in range(self.columns)]
         self.bottom_nets = self.trunk_nets()
         self.cell = Cell(name, (*self.bottom_nets, *nodes))
+        self.cell.use("INPUT", "ANALOG", *(net for net in self.bottom_nets if net not in ("VDD", "VSS")))
+        self.cell.use("INOUT", "ANALOG", *nodes)
 
     def check_pitch(self):
         # capm.11 to the next plate on the right binds before capm.2a and capm.2b,
@@ -369,10 +377,11 @@ class ArrayDrawing:
                 self.cell.add_pin(net, "met4", middle, y0, middle + 2 * PIN, y1)
                 continue
             (x0, y0, x1, y1), = [rect for (owner, _), rect in self.spines.items() if owner == net]
+            length = pin_length("met4", x1 - x0, PIN)
             if node.exit == "top":
-                self.cell.add_pin(net, "met4", x0, y1 - PIN, x1, y1)
+                self.cell.add_pin(net, "met4", x0, y1 - length, x1, y1)
             else:
-                self.cell.add_pin(net, "met4", x0, y0, x1, y0 + PIN)
+                self.cell.add_pin(net, "met4", x0, y0, x1, y0 + length)
 
     def tracks_at(self, channel, position):
         for (net, track_channel, _), (x0, x1) in self.segments.items():

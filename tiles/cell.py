@@ -8,6 +8,10 @@ import gdstk
 from .kit import GRID_NM, LAYERS, METALS, half_on_grid, um
 
 
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+USES = ("SIGNAL", "ANALOG", "POWER", "GROUND")
+
+
 def moved(rect, dx, dy):
     x0, y0, x1, y1 = rect
     return x0 + dx, y0 + dy, x1 + dx, y1 + dy
@@ -47,15 +51,21 @@ class Cell:
     devices: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     shapes: list = field(default_factory=list)  # (layer, x0, y0, x1, y1) in nm
+    uses: dict = field(default_factory=dict)  # port: (LEF direction, LEF use)
+    blockages: list = field(default_factory=list)  # (layer, rect) the abstract obstructs past the metal
 
-    def add(self, layer, x0, y0, x1, y1):
-        if layer not in LAYERS:
-            raise ValueError(f"bad layer {layer!r}")
+    @staticmethod
+    def check_rect(layer, x0, y0, x1, y1):
         for value in (x0, y0, x1, y1):
             if not isinstance(value, int) or value % GRID_NM:
                 raise ValueError(f"{layer} edge {value!r} is not a whole number of nm on the grid")
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"empty {layer} rectangle {(x0, y0, x1, y1)}")
+
+    def add(self, layer, x0, y0, x1, y1):
+        if layer not in LAYERS:
+            raise ValueError(f"bad layer {layer!r}")
+        self.check_rect(layer, x0, y0, x1, y1)
         self.shapes.append((layer, x0, y0, x1, y1))
 
     def add_pin(self, net, layer, x0, y0, x1, y1):
@@ -63,27 +73,47 @@ class Cell:
             raise ValueError(f"pin {net} is not a port of {self.name}")
         self.pins.append(Pin(net, layer, (x0, y0, x1, y1)))
 
+    def use(self, direction, use, *ports):
+        """LEF direction and use of ports; the supplies VDD and VSS need none."""
+        if direction not in DIRECTIONS or use not in USES:
+            raise ValueError(f"bad LEF direction or use {direction} {use}")
+        for port in ports:
+            if port not in self.ports:
+                raise ValueError(f"{port} is not a port of {self.name}")
+            self.uses[port] = (direction, use)
+
+    def block(self, layer, x0, y0, x1, y1):
+        """An obstruction on layer in the LEF over the rectangle, drawn or not."""
+        if layer not in METALS:
+            raise ValueError(f"bad layer {layer!r}: use one of {', '.join(METALS)}")
+        self.check_rect(layer, x0, y0, x1, y1)
+        self.blockages.append((layer, (x0, y0, x1, y1)))
+
     def merge(self, other, dx, dy, nets, prefix):
         """Copies other's shapes moved by (dx, dy), and its devices renamed.
 
         nets maps other's ports to nets of this cell, and prefix goes before each
         device name and, with a slash, before each of other's inner nets. Other's pins
-        are not copied.
+        are not copied, and its LEF obstructions are.
         """
         missing = [port for port in other.ports if port not in nets]
         if missing:
             raise ValueError(f"no net given for {', '.join(missing)} of {other.name}")
         for layer, x0, y0, x1, y1 in other.shapes:
             self.add(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        for layer, rect in other.blockages:
+            self.block(layer, *moved(rect, dx, dy))
         for device in other.devices:
             mapped = tuple(nets[net] if net in nets else f"{prefix}/{net}" for net in device.nets)
             self.devices.append(Device(prefix + device.name, mapped, device.model, device.params))
 
     def mirrored(self):
         """A copy reflected in the y axis, pins and devices kept."""
-        copy = Cell(self.name, self.ports, list(self.devices))
+        copy = Cell(self.name, self.ports, list(self.devices), uses=dict(self.uses))
         for layer, x0, y0, x1, y1 in self.shapes:
             copy.add(layer, -x1, y0, -x0, y1)
+        for layer, (x0, y0, x1, y1) in self.blockages:
+            copy.block(layer, -x1, y0, -x0, y1)
         for pin in self.pins:
             x0, y0, x1, y1 = pin.rect
             copy.add_pin(pin.net, pin.layer, -x1, y0, -x0, y1)
@@ -131,17 +161,3 @@ class Cell:
         lines += [device.card() for device in self.devices]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
-
-    def lef_data(self):
-        """Size, pins by net and obstructions by layer, in um, for a LEF abstract."""
-        x0, y0, x1, y1 = self.bbox()
-        pins = {}
-        for pin in self.pins:
-            px0, py0, px1, py1 = pin.rect
-            pins.setdefault(pin.net, []).append((pin.layer, um(px0 - x0), um(py0 - y0), um(px1 - x0), um(py1 - y0)))
-        obstructions = {}
-        for layer in self.layers():
-            if layer in METALS:
-                bx0, by0, bx1, by1 = self.bbox(layer)
-                obstructions[layer] = (um(bx0 - x0), um(by0 - y0), um(bx1 - x0), um(by1 - y0))
-        return {"size": (um(x1 - x0), um(y1 - y0)), "pins": pins, "obstructions": obstructions}

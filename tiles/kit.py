@@ -144,6 +144,13 @@ METAL_RULES = {
 }
 
 
+def pin_length(layer, width, least):
+    """The shortest length from least up, on the grid, that gives a pin width nm wide its layer's area."""
+    area = rule(METAL_RULES[layer][1])
+    need = -(-area // width)
+    return max(least, -(-need // GRID_NM) * GRID_NM)
+
+
 @dataclass(frozen=True)
 class Cut:
     layer: str

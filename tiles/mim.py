@@ -149,6 +149,7 @@ def mim_unit(w, l, pad=1.5, name=None):
     and the bottom plate taken down to met2 at its upper left corner."""
     shapes = unit_shapes(w, l, pad)
     cell = Cell(name or f"mim_unit_{w:g}x{l:g}".replace(".", "p"), ("TOP", "BOT"))
+    cell.use("INOUT", "ANALOG", "TOP", "BOT")
     shapes.draw_plates(cell, 0, 0)
     met2 = shapes.draw_down(cell, 0, 0)
     cell.add_pin("TOP", "met4", *shapes.pad_rect)

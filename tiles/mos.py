@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .cell import Cell, Device, moved, pin_of
-from .kit import RuleError, cut_between, half_on_grid, rule, to_nm, um
+from .kit import RuleError, cut_between, half_on_grid, pin_length, rule, to_nm, um
 from .vias import column, cut_array
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
@@ -217,13 +217,31 @@ def tap(cell, kind, start, end, edge, net, along="x"):
 
 
 def bus(cell, strips, y0, y1, net, reach):
-    """A met1 bus across the strips, each strip drawn from the diffusion to the bus."""
+    """A met1 bus across the strips, each strip drawn from the diffusion to the bus.
+
+    A bus over one strip is too small for a pin on its own, so its pin runs on along
+    the strip towards the diffusion until it holds met1's area.
+    """
     for x0, x1 in strips:
         cell.add("met1", x0, min(y0, reach[0]), x1, max(y1, reach[1]))
     rect = (min(x0 for x0, _ in strips), y0, max(x1 for _, x1 in strips), y1)
     cell.add("met1", *rect)
-    cell.add_pin(net, "met1", *rect)
+    length = pin_length("met1", rect[2] - rect[0], y1 - y0)
+    if length == y1 - y0:
+        cell.add_pin(net, "met1", *rect)
+    elif len(strips) == 1 and reach[0] < y0:
+        cell.add_pin(net, "met1", rect[0], y1 - length, rect[2], y1)
+    elif len(strips) == 1:
+        cell.add_pin(net, "met1", rect[0], y0, rect[2], y0 + length)
+    else:
+        raise RuleError("m1.6", f"the {net} bus over {len(strips)} strips holds too little met1 for a pin")
     return rect
+
+
+def drain_bus(pin):
+    """The met1 bus under a drain's pin, which may run on down the strip below it."""
+    x0, _, x1, y1 = pin
+    return x0, y1 - BUS, x1, y1
 
 
 def nwell(cell, x0, y0, x1, y1):
@@ -269,6 +287,8 @@ def mos(kind, w, l, fingers=1, name=None):
     kind = check_kind(kind)
     finger, length = finger_width(w, fingers), gate_length(l)
     cell = Cell(name or f"{kind}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p"), ("D", "G", "S", "B"))
+    cell.use("INOUT", "ANALOG", "D", "S", "B")
+    cell.use("INPUT", "ANALOG", "G")
     row = device_row(kind, 0, finger, length, fingers, "S", "D")
     draw_devices(cell, [row], ["G"], ["left"], ["B"], "S", "D")
     cell.devices += finger_devices("XM", ("D", "G", "S", "B"), kind, finger, l, fingers)
@@ -303,6 +323,8 @@ def tgate(wn, wp, l, fingers=1, gap=None, name=None):
     n_finger, p_finger = finger_width(wn, fingers), finger_width(wp, fingers)
     ports = ("A", "B", "EN", "ENB", "VDD", "VSS")
     cell = Cell(name or f"tgate_n{wn:g}_p{wp:g}_l{l:g}_f{fingers}".replace(".", "p"), ports)
+    cell.use("INOUT", "ANALOG", "A", "B")
+    cell.use("INPUT", "SIGNAL", "EN", "ENB")
 
     nfet = device_row("nfet", 0, n_finger, length, fingers, "A", "B")
     pfet = device_row("pfet", nfet.x1 + side_gap(gap), p_finger, length, fingers, "A", "B")
@@ -386,6 +408,9 @@ def pair(w, l, fingers, pattern="ABBA", name=None):
     label = {"ABBA": "abba", "interdigitated": "inter"}[pattern]
     cell = Cell(name or f"pair_{label}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p"),
                 ("DA", "DB", "GA", "GB", "S", "B"))
+    cell.use("OUTPUT", "ANALOG", "DA", "DB")
+    cell.use("INPUT", "ANALOG", "GA", "GB")
+    cell.use("INOUT", "ANALOG", "S", "B")
 
     # from the bottom: tap tie and dummy contacts, source bus, drain bus B, the row
     # with gate bar B below it, gate bar A above, drain bus A, source bus
@@ -448,6 +473,8 @@ def inverter(wn, wp, l, gap=None, name=None):
     n_finger, p_finger = finger_width(wn, 1), finger_width(wp, 1)
     space = side_gap(gap)
     cell = Cell(name or f"inv_n{wn:g}_p{wp:g}_l{l:g}".replace(".", "p"), ("A", "Y", "VDD", "VSS"))
+    cell.use("INPUT", "SIGNAL", "A")
+    cell.use("OUTPUT", "SIGNAL", "Y")
 
     nfet = device_row("nfet", 0, n_finger, length, 1, "VSS", "Y")
     pfet = device_row("pfet", nfet.x1 + space, p_finger, length, 1, "VDD", "Y")
@@ -496,6 +523,9 @@ def compensation(plate, length, l, drive):
     """
     n_finger, p_finger = finger_width(drive[0], 1), finger_width(drive[1], 1)
     cell = Cell("compensation", ("TOP", "RST", "RSTB", "VDD", "VSS"))
+    cell.use("INOUT", "ANALOG", "TOP")
+    cell.use("INPUT", "SIGNAL", "RST")
+    cell.use("OUTPUT", "SIGNAL", "RSTB")
 
     inv_p = Row("pfet", 0, DIFF_Y, p_finger, length, ("VDD", "RSTB"), ("RST",))
     inv_n = Row("nfet", inv_p.x1 + SIDE_GAP, DIFF_Y, n_finger, length, ("RSTB", "VSS"), ("RST",))
@@ -566,6 +596,9 @@ def reset(w_top, w_mid, l, gap=1.0, drive=(0.5, 1.0), plate=(3.0, 4.0), name=Non
     pairs = int(top_fingers) // 2
     cell = Cell(name or f"reset_t{w_top:g}_m{w_mid:g}_l{l:g}".replace(".", "p"),
                 ("TOP", "MID", "VCM", "RST", "VDD", "VSS"))
+    cell.use("INOUT", "ANALOG", "TOP", "MID")
+    cell.use("INPUT", "ANALOG", "VCM")
+    cell.use("INPUT", "SIGNAL", "RST")
 
     top_row = Row("nfet", 0, DIFF_Y, finger, length, ("VCM",) + ("TOP", "VCM") * pairs, ("RST",) * (2 * pairs))
     mid_row = Row("nfet", top_row.x1 + space, DIFF_Y, finger, length, ("VCM", "MID", "VCM"), ("RST",) * 2)

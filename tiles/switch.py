@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .cell import Cell
 from .kit import rule, um
-from .mos import BUS, LANDING, centre, inverter, mos, tgate, tie_source, via
+from .mos import BUS, LANDING, centre, drain_bus, inverter, mos, tgate, tie_source, via
 from .ring import CLEAR, guard_ring
 
 TRACK = LANDING + rule("m2.2")
@@ -86,6 +86,9 @@ def switch_slice(units, sample, fingers, l=0.15, drive=(0.5, 1.0), name=None):
     ports = ("PLATE", "DP", "DN", "SAMP", "VREF", "VIN", "VDD", "VSS") if sample else \
         ("PLATE", "DP", "DN", "VREF", "VDD", "VSS")
     cell = Cell(name or f"switch_slice_{units}u{'_sample' if sample else ''}", ports)
+    cell.use("OUTPUT", "ANALOG", "PLATE")
+    cell.use("INPUT", "ANALOG", *(port for port in ("VREF", "VIN") if port in ports))
+    cell.use("INPUT", "SIGNAL", *(port for port in ("DP", "DN", "SAMP") if port in ports))
 
     supplies = {"VDD": "VDD", "VSS": "VSS"}
     wanted = []
@@ -164,7 +167,7 @@ def switch_slice(units, sample, fingers, l=0.15, drive=(0.5, 1.0), name=None):
     _, bottom, _, top = cell.bbox()
 
     # the plate: one met2 trunk over a drain strip of every switch, out of the top
-    outputs = [part.rect(OUTPUT[part.kind]) for part in parts if part.nets[OUTPUT[part.kind]] == "PLATE"]
+    outputs = [drain_bus(part.rect(OUTPUT[part.kind])) for part in parts if part.nets[OUTPUT[part.kind]] == "PLATE"]
     plate_x = centre(max(rect[0] for rect in outputs), min(rect[2] for rect in outputs))
     for rect in outputs:
         via(cell, plate_x, rect[1] + LANDING // 2)

@@ -55,6 +55,7 @@ def via_stack(bottom, top, width, height, name=None):
     if len(layers) < 2:
         raise ValueError("a via stack needs two different layers")
     cell = Cell(name or f"via_{bottom}_{top}", ("A",))
+    cell.use("INOUT", "SIGNAL", "A")
     for layer in layers:
         check_metal(layer, w, h)
         cell.add(layer, 0, 0, w, h)
@@ -72,6 +73,7 @@ def strap(bottom, top, width, length, name=None):
     if l < w:
         raise ValueError(f"a strap runs along its length, got {width} um wide by {length} um long")
     cell = Cell(name or f"strap_{bottom}_{top}", ("A",))
+    cell.use("INOUT", "SIGNAL", "A")
     for layer in layers:
         check_metal(layer, l, w)
         cell.add(layer, 0, 0, l, w)

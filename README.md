@@ -68,19 +68,32 @@ The conversion bench (`benches/convert.sp`, written by `cdac/convert.py`, with t
 post script `benches/convert.py`) runs a whole conversion at 67.5 mV and 1.1975 V,
 deciding each trial from V(TOP) against VCM, and holds the final code and TOP's drift
 to our own rows; `doc/cdac8.rst` gives its figures.
+
+Every listed cell has a LEF abstract at both unit sizes, committed under `lef/u6/`
+and `lef/u8/` and written by `tiles/lef.py` from the same geometry as the GDS. Its
+pins meet their layers' width and area rules, every other metal and cut is an
+obstruction, and met4 and met5 are obstructed over the whole capacitor array.
+`doc/views.rst` describes the abstracts and how a router reaches cdac8's ports.
 `signoff/pending` lists every row and part of the specification that is still open.
 
 ## Set-up
 
-The project needs Python 3.11 or newer, GNU make, GNU patch, ngspice, Magic, Netgen
-and KLayout, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`.
+The project needs Python 3.11 or newer, GNU make, GNU patch, ngspice, Magic, Netgen,
+KLayout and OpenROAD, the sky130A kit under `$PDK_ROOT`, and the sign-off command
+`signoff`.
 
 ```
 make          # Python packages into build/venv, every layout into build/UNIT/gds
+              # and every LEF abstract into build/UNIT/lef
 make test     # the tests, the model bench, our connectivity check on every via stack, strap
-              # and guard ring, the ring check on every guard ring, then the settle,
-              # sampling, vxx and conversion figures of the block's schematic at both sizes
+              # and guard ring, the ring check on every guard ring, OpenROAD's reading of
+              # the committed LEFs, then the settle, sampling, vxx and conversion figures
+              # of the block's schematic at both sizes
 ```
+
+`make lef` writes the LEF abstracts alone, `make lef-update` copies them into `lef/`
+to be committed after a layout change, and `make lef-check` reads the committed ones
+into OpenROAD over the kit's technology LEF.
 
 `make netlist` rewrites the committed schematics under `netlist/` from the sizing
 plan, `make decks` the V_xx and conversion decks, and `make rings` runs the ring check alone on the rings already built. `make
@@ -133,11 +146,12 @@ and prints `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `tiles/` | the tiles, the `Cell` class, the kit's layers and rules, our own layout checks |
+| `tiles/` | the tiles, the `Cell` class, the kit's layers and rules, the LEF writer, our own layout checks |
 | `cdac/` | charge model, sizing plan, layout build, schematic writer, measurements |
 | `netlist/` | committed schematics, each naming its generator in its first line |
 | `benches/` | ngspice decks and the model bench |
+| `lef/` | committed LEF abstracts, one folder for each unit size |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the block's rules, the charge model, the capacitor array, the transistor tiles, the guard rings and the design review table |
+| `doc/` | the block's rules, the charge model, the capacitor array, the transistor tiles, the guard rings, the LEF abstracts and the design review table |
 | `build/` | everything built, never committed |
