@@ -80,8 +80,9 @@ met4, via4 and met5, merged by layer, less the pin rectangles. A cut array at it
 least spacing is written as one rectangle round the array (the cuts are grown by half
 that spacing, merged and shrunk back), which covers every cut and the gaps between
 them, where no other cut could go. This keeps cdac8's file at 91 kB on both sizes
-(``make lef`` at 09efe09), where writing the cuts one by one took 265 kB, with 4,364
-rectangles on mcon. capm has no layer in the technology LEF, and the met3 and met4
+(``make lef`` at 20ce9b5). Written with each cut merged only with the cuts it touches,
+the same file took 265 kB on u6 and 284 kB on u8, with 3,884 and 4,364 rectangles on
+mcon. capm has no layer in the technology LEF, and the met3 and met4
 round every capm are obstructed anyway. Wells, diffusion, poly and implants set only
 the size.
 
@@ -167,4 +168,4 @@ size. A marker line before each file puts every message down to the file being r
 Any warning or error, any line the check does not know, a file that OpenROAD discards
 or does not find, and a macro whose name, class, pin count or size differs from what
 its file declares fails the check with a line that names the file. ``make test`` runs
-it, and at 09efe09 OpenROAD read all 22 files of each size with no warning or error.
+it, and at 20ce9b5 OpenROAD read all 22 files of each size with no warning or error.
