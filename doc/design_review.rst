@@ -314,9 +314,10 @@ conversion bench. T6 comes with the LEF.
        reset, where TOP and MID leave the array on met4.
      - ``tests/test_lef.py`` checks on both sizes that the outline is covered on
        met5 by OBS, and on met4 by OBS and the two pins, in the abstracts of the
-       array and of cdac8. ``doc/views.rst`` gives the hand estimate (0.15 fF of
-       area and 0.85 fF of edge a unit, 0.32 LSB on u6) and the obstructed
-       rectangles.
+       array and of cdac8, and that cdac8's OBS covers the band over the reset on
+       both layers with every met4 run there inside it. ``doc/views.rst`` gives
+       the hand estimate (0.15 fF of area and 0.85 fF of edge a unit, 0.32 LSB on
+       u6) and the obstructed rectangles.
    * - T7
      - TOP leaks downward at VIN = 67.5 mV, so a signed drift is negative, and
        signoff fails a figure that meets a lone maximum only by being negative.

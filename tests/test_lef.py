@@ -212,6 +212,19 @@ def test_met4_and_met5_are_obstructed_over_the_whole_array(unit):
         assert not region([outline], block[("OBS", layer)])
 
 
+@pytest.mark.parametrize("unit, band", [("u6", (20750, -12700, 63735, -1720)), ("u8", (26750, -12700, 79735, -1720))])
+def test_met4_and_met5_are_obstructed_over_the_reset_up_to_the_array(unit, band):
+    block = Block(unit).draw()
+    found = parse(lef_text(block, GENERATOR))
+    for layer in ("met4", "met5"):
+        assert not region([band], found[("OBS", layer)])
+
+    # every met4 run between the reset's ring and the array, TOP's and MID's among them
+    runs = [(x0, max(y0, band[1]), x1, min(y1, band[3])) for layer, x0, y0, x1, y1 in block.shapes
+            if layer == "met4" and y0 < band[3] and y1 > band[1]]
+    assert len(runs) > 2 and not region(runs, [band])
+
+
 @pytest.mark.parametrize("unit", ["u6", "u8"])
 def test_every_block_port_reaches_the_edge_clear_of_other_metal(unit):
     # VSS is the ring's met1, 0.155 um in from the edge that its implant sets
