@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 UNITS := u6 u8
 
 .PHONY: all layouts netlist decks test rings model-bench coupling signoff sample-switch ron clean \
-        settle sampling handoff bits vxx convert block-figures vxx-time vxx-study sweep mid-metal \
+        settle sampling handoff bits vxx convert boot block-figures vxx-time vxx-study sweep mid-metal \
         lef lef-update lef-check
 
 all: layouts lef
@@ -40,6 +40,7 @@ netlist: $(VENV)/installed
 decks: $(VENV)/installed
 	$(PY) -m cdac.vxx
 	$(PY) -m cdac.convert
+	$(PY) -m cdac.boot
 
 # our own connectivity check stands in for lvs on cells with no device
 test: all
@@ -71,8 +72,9 @@ model-bench: $(VENV)/installed
 # The block's benches on its schematic at both sizes, each log kept in build/bench:
 # settle and sampling at ss -40 C, the hand-off to the MSB trial (review case S1) at
 # ff 85 C and ss -40 C, each bit's switch settling, and the V_xx codes and a whole
-# conversion at both ends of the range at three corners. No mismatch sample is run.
-# signoff sim fails on a missed row.
+# conversion at both ends of the range at three corners; and the bootstrap driver at
+# both low-supply corners and at ff -40 C, where the stress_high row also runs it at
+# 1.95 V. No mismatch sample is run. signoff sim fails on a missed row.
 CORNERS_settle := ss_m40
 CORNERS_sampling := ss_m40
 CORNERS_handoff := ff_85,ss_m40
@@ -80,7 +82,8 @@ CORNERS_bits := ss_m40
 CORNERS_vxx := tt_27,ss_m40,ff_85
 CORNERS_convert := tt_27,ss_m40,ff_85
 AT_convert := --at vin=0.0675,1.1975
-settle sampling handoff bits vxx convert: $(VENV)/installed
+CORNERS_boot := ss_m40_lv,ff_85_lv,ff_m40
+settle sampling handoff bits vxx convert boot: $(VENV)/installed
 	mkdir -p build/bench
 	status=0; \
 	for unit in $(UNITS); do \
@@ -93,8 +96,9 @@ settle sampling handoff bits vxx convert: $(VENV)/installed
 # The settle, sampling and V_xx figures of both sizes, for make test. Every run
 # folder's post script must print each figure, and a missed row does not fail
 # here, because signoff run judges the rows.
-FIGURES := settle:msb_settle_ns sampling:sampling_error_lsb vxx:inl_lsb vxx:inl_error_lsb convert:code_error
-FIGURE_BENCHES := settle sampling vxx convert
+FIGURES := settle:msb_settle_ns sampling:sampling_error_lsb vxx:inl_lsb vxx:inl_error_lsb convert:code_error \
+           boot:boot_error_lsb boot:stress_v boot:hold_error_lsb
+FIGURE_BENCHES := settle sampling vxx convert boot
 block-figures: $(VENV)/installed
 	rm -rf $(foreach bench,$(FIGURE_BENCHES),$(foreach unit,$(UNITS),build/bench/$(bench)_$(unit) build/bench/$(bench)_$(unit).log))
 	-$(MAKE) --no-print-directory -k $(FIGURE_BENCHES)

@@ -3,7 +3,8 @@
 import argparse
 from pathlib import Path
 
-from tiles import Cell, RouteError, guard_ring, mim_unit, mos, pair, reset, strap, switch_slice, tgate, via_stack
+from tiles import (Cell, RouteError, bootstrap, guard_ring, mim_unit, mos, pair, reset, strap, switch_slice, tgate,
+                   via_stack)
 from tiles.array import CHANNEL, Group, Node, cc_array
 from tiles.cell import moved, pin_of
 from tiles.kit import half_on_grid, rule, um
@@ -47,6 +48,7 @@ def cells(unit):
     drawn += [guard_ring(*values, name=name) for name, values in plan.RINGS.items()]
     drawn += [bank_slice(bit, unit) for bit in plan.SLICE_CELLS]
     drawn.append(reset_tile(unit))
+    drawn.append(bootstrap(plan.BOOT_LOAD[unit], plan.BOOT_CAP, name=plan.boot_name(unit)))
     return drawn
 
 

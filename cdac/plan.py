@@ -80,6 +80,7 @@ MOS = {
     "nfet_w4_l0p15_f4": ("nfet", 4.0, 0.15, 4),
     "pfet_w2_l0p5_f1": ("pfet", 2.0, 0.5, 1),
     "pfet_w8_l0p15_f4": ("pfet", 8.0, 0.15, 4),
+    "nfet_g5v0d10v5_w1_l0p5_f1": ("nfet_g5v0d10v5", 1.0, 0.5, 1),
 }
 
 # name: (wn, wp, l, fingers)
@@ -130,6 +131,49 @@ RESET_PLATE = (3.0, 4.0)
 RESET_GAP = 1.0
 
 
+# Bootstrap driver of the VIN nfets, one for the block. The load is the gate width on
+# SAMPX: 1 um a unit of bits 7 to 4 on u6 and 2 um on u8.
+BOOT_LOAD = {"u6": 15.0, "u8": 30.0}
+# side of the capacitor's capm, in um
+BOOT_CAP = 12.0
+# name: (kind, w, l, drain, gate, source, body), w and l in um. UP is the capacitor's
+# upper plate (capm) and LP its lower plate (met3). The pfets on UP sit in an n-well
+# of their own on UP, since UP rises past VDD.
+# XMX at 1/0.5 slows SAMPX's rise to about 1 ns, so the plates' fall from VREF to
+# VIN = 0 pulls TOP less far below VCM against the reset nfet; at 2/0.15 the reset
+# sees 2.00 V from gate to drain at ff -40 C.
+# SAMPBD is SAMPB delayed by an L = 1 um inverter into a 4 x 4 um MIM, so the lower
+# plate is held at VSS until SAMPX has risen; without the MIM that inverter's output
+# overshoots the rails by 0.2 to 0.5 V as SAMPB switches.
+BOOT_DEVICES = {
+    "XMG": ("nfet", 4.0, 0.15, "LP", "SAMPBD", "VSS", "VSS"),
+    "XMI": ("nfet", 2.0, 0.15, "LP", "SAMPX", "VIN", "VSS"),
+    "XMV": ("pfet", 2.0, 0.5, "UP", "SAMPX", "VDD", "UP"),
+    "XMX": ("pfet", 1.0, 0.5, "SAMPX", "P", "UP", "UP"),
+    "XMP": ("pfet", 1.0, 0.15, "P", "SAMP", "VDD", "VDD"),
+    "XMN": ("nfet", 1.0, 0.15, "P", "SAMP", "LP", "VSS"),
+    "XMC": ("nfet_g5v0d10v5", 1.0, 0.5, "SAMPX", "VDD", "CAS", "VSS"),
+    "XMS": ("nfet", 1.0, 0.15, "CAS", "SAMPB", "VSS", "VSS"),
+    "XI1N": ("nfet", 0.5, 0.15, "SAMPB", "SAMP", "VSS", "VSS"),
+    "XI1P": ("pfet", 1.0, 0.15, "SAMPB", "SAMP", "VDD", "VDD"),
+    "XI2N": ("nfet", 0.42, 1.0, "SAMPD", "SAMPB", "VSS", "VSS"),
+    "XI2P": ("pfet", 0.42, 1.0, "SAMPD", "SAMPB", "VDD", "VDD"),
+    "XI3N": ("nfet", 0.42, 0.15, "SAMPBD", "SAMPD", "VSS", "VSS"),
+    "XI3P": ("pfet", 0.84, 0.15, "SAMPBD", "SAMPD", "VDD", "VDD"),
+}
+# name: (capm net, bottom plate net, side in um)
+BOOT_CAPS = {
+    "XC1": ("UP", "LP", BOOT_CAP),
+    "XC2": ("SAMPD", "VSS", 4.0),
+}
+BOOT_PORTS = ("VDD", "VSS", "VIN", "SAMP", "SAMPX")
+
+
+def boot_name(unit):
+    unit_size(unit)
+    return f"bootstrap_{unit}"
+
+
 def bit_units(bit):
     return (*LSB_UNITS, *MSB_UNITS)[bit]
 
@@ -151,7 +195,7 @@ def unit_size(unit):
 def cell_names(unit):
     unit_size(unit)
     return [f"mim_unit_{unit}", f"cc_array_{unit}", *VIA_STACKS, *STRAPS, *MOS, *TGATES, *PAIRS, *RINGS,
-            *(slice_name(bit, unit) for bit in SLICE_CELLS), reset_name(unit)]
+            *(slice_name(bit, unit) for bit in SLICE_CELLS), reset_name(unit), boot_name(unit)]
 
 
 @lru_cache(maxsize=1)

@@ -9,7 +9,8 @@ from pathlib import Path
 from . import plan
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-FET = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+FET = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
+       "nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5"}
 
 
 def header(name):
@@ -121,6 +122,14 @@ def reset(unit):
                       + fingers("XIP", "RSTB RST VDD VDD", "pfet", wp, l, 1))
 
 
+def bootstrap(unit):
+    """The bootstrap driver: its capacitors, capm first, and every device of the plan's table."""
+    lines = [f"{name} {top} {bottom} {MIM} W={side:g} L={side:g}" for name, (top, bottom, side) in plan.BOOT_CAPS.items()]
+    for name, (kind, w, l, *nets) in plan.BOOT_DEVICES.items():
+        lines.append(f"{name} {' '.join(nets)} {FET[kind]} W={w:g} L={l:g}")
+    return subcircuit(plan.boot_name(unit), " ".join(plan.BOOT_PORTS), lines)
+
+
 BLOCK_PORTS = ("VDD VSS VREF VIN VCM TOP RST SAMP " + " ".join(f"DP[{bit}]" for bit in range(7, -1, -1))
                + " " + " ".join(f"DN[{bit}]" for bit in range(7, -1, -1)))
 
@@ -155,6 +164,7 @@ def schematics():
     for unit in plan.UNITS:
         texts.update({plan.slice_name(bit, unit): switch_slice(bit, unit) for bit in plan.SLICE_CELLS})
         texts[plan.reset_name(unit)] = reset(unit)
+        texts[plan.boot_name(unit)] = bootstrap(unit)
         texts[f"cdac8_{unit}"] = block(unit)
     return texts
 

@@ -16,15 +16,16 @@ from conftest import damage, write
 @pytest.mark.parametrize("unit", ["u6", "u8"])
 def test_every_signed_off_cell_is_connected(tmp_path, unit):
     # The check reads no device, so a net that joins only gates and drains, such as
-    # a slice's inverted drive or the reset's RSTB, is joined to no port. lvs judges
-    # those cells.
+    # a slice's inverted drive, the reset's RSTB or the bootstrap driver's plates, is
+    # joined to no port. lvs judges those cells.
     inner = []
     for cell in cells(unit):
         if {net for device in cell.devices for net in device.nets} <= set(cell.ports):
             assert connected(write(cell, tmp_path), cell.name) == []
         else:
             inner.append(cell.name)
-    assert inner == [*(plan.slice_name(bit, unit) for bit in plan.SLICE_CELLS), plan.reset_name(unit)]
+    assert inner == [*(plan.slice_name(bit, unit) for bit in plan.SLICE_CELLS), plan.reset_name(unit),
+                     plan.boot_name(unit)]
 
 
 @pytest.mark.parametrize("unit", ["u6", "u8"])

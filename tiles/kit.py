@@ -43,6 +43,8 @@ LAYERS = {
     "via4": Layer("via4", (71, 44)),
     "met5": Layer("met5", (72, 20), (72, 16), (72, 5)),
     "capm": Layer("capm", (89, 44)),
+    "hvi": Layer("hvi", (75, 20)),
+    "hvntm": Layer("hvntm", (125, 20)),
     "prBoundary": Layer("prBoundary", (235, 4)),
 }
 
@@ -131,6 +133,20 @@ RULES = _rules(
     ("via.4a", 55, "met1 enclosure of via"),
     ("nsd.5a", 125, "implant enclosure of diff and tap"),
     ("nsd.1", 380, "implant width and spacing"),
+    # thick oxide
+    ("poly.13", 500, "thick-oxide gate length, the shortest (the first bin of nfet_g5v0d10v5)"),
+    ("hvi.1", 600, "hvi width"),
+    ("hvi.2a", 700, "hvi spacing"),
+    ("hvi.5", 700, "hvi to any nwell (Magic checks hvi and nwell as one layer)"),
+    ("difftap.14", 290, "diff width inside hvi"),
+    ("difftap.15a", 300, "diff spacing inside hvi"),
+    ("difftap.15b", 370, "n+ diff to p+ tap inside hvi"),
+    ("difftap.22", 185, "hvi enclosure of diff and tap (Magic grows diff by 0.185 um, the manual asks 0.18)"),
+    ("difftap.23", 180, "diff or tap outside hvi to hvi"),
+    ("hvntm.1", 700, "hvntm width"),
+    ("hvntm.2", 700, "hvntm spacing"),
+    ("hvntm.3", 185, "hvntm enclosure of n+ diff inside hvi"),
+    ("hvntm.6a", 185, "hvntm to p+ tap"),
 )
 
 # metal name: (width rule, area rule)

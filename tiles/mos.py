@@ -1,4 +1,4 @@
-"""nfet_01v8 and pfet_01v8 tiles: one device, the transmission gate and the matched pair."""
+"""nfet_01v8, pfet_01v8 and nfet_g5v0d10v5 tiles: one device, the transmission gate and the matched pair."""
 
 from dataclasses import dataclass
 
@@ -6,10 +6,17 @@ from .cell import Cell, Device, moved, pin_of
 from .kit import RuleError, cut_between, half_on_grid, pin_length, rule, to_nm, um
 from .vias import column, cut_array
 
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
+          "nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5"}
 
 # implant over the device, and over its body tap
-IMPLANTS = {"nfet": ("nsdm", "psdm"), "pfet": ("psdm", "nsdm")}
+IMPLANTS = {"nfet": ("nsdm", "psdm"), "pfet": ("psdm", "nsdm"), "nfet_g5v0d10v5": ("nsdm", "psdm")}
+
+# thick-oxide kinds, drawn under hvi and hvntm
+THICK = ("nfet_g5v0d10v5",)
+
+# rule for the shortest gate of each kind
+SHORTEST = {"nfet": "poly.1a", "pfet": "poly.1a", "nfet_g5v0d10v5": "poly.13"}
 
 CONTACT = rule("licon.1")
 MCON = rule("ct.1")
@@ -67,17 +74,22 @@ def finger_devices(prefix, nets, kind, finger, l, count):
             for number in range(1, count + 1)]
 
 
-def gate_length(l):
-    length = to_nm("l", l)
-    if length < rule("poly.1a"):
-        raise RuleError("poly.1a", f"l = {l} um is under {um(rule('poly.1a'))} um")
+def check_kind(kind):
+    if not isinstance(kind, str) or kind not in MODELS:
+        raise ValueError(f"kind must be one of {', '.join(MODELS)}, not {kind!r}")
+    return kind
+
+
+def check_length(length, kind):
+    """Refuses a gate length in nm under the shortest that kind allows."""
+    name = SHORTEST[check_kind(kind)]
+    if length < rule(name):
+        raise RuleError(name, f"the {kind} gate length {um(length)} um is under {um(rule(name))} um")
     return length
 
 
-def check_kind(kind):
-    if kind not in MODELS:
-        raise ValueError(f"kind must be nfet or pfet, not {kind!r}")
-    return kind
+def gate_length(l, kind="nfet"):
+    return check_length(to_nm("l", l), kind)
 
 
 @dataclass
@@ -95,6 +107,7 @@ class Row:
     def __post_init__(self):
         if len(self.regions) != len(self.gates) + 1:
             raise ValueError("a row has one more source or drain than gates")
+        check_length(self.length, self.kind)
 
     @property
     def top(self):
@@ -120,10 +133,16 @@ class Row:
         return [self.strip(index) for index, name in enumerate(self.regions) if name == net]
 
     def draw(self, cell):
-        """Diffusion, implant, gates over the diffusion and every source and drain up to met1."""
+        """Diffusion, implant, gates over the diffusion and every source and drain up to met1.
+
+        A thick-oxide row also gets hvi and hvntm round its diffusion.
+        """
         implant = rule("nsd.5a")
         cell.add("diff", self.x0, self.y0, self.x1, self.top)
         cell.add(IMPLANTS[self.kind][0], self.x0 - implant, self.y0 - implant, self.x1 + implant, self.top + implant)
+        if self.kind in THICK:
+            for layer, grow in (("hvi", rule("difftap.22")), ("hvntm", rule("hvntm.3"))):
+                cell.add(layer, self.x0 - grow, self.y0 - grow, self.x1 + grow, self.top + grow)
 
         endcap = rule("poly.8")
         for index in range(len(self.gates)):
@@ -259,8 +278,24 @@ def device_row(kind, x0, finger, length, fingers, source, drain):
     return Row(kind, x0, DIFF_Y, finger, length, regions, ("G",) * fingers)
 
 
+def clear_of_tap(row, tap_top):
+    """Refuses a thick-oxide row whose hvi or hvntm comes too near the p+ tap below it.
+
+    The tap stays outside hvi, so it is an LV tap and keeps difftap.23 from the hvi
+    and hvntm.6a from the hvntm.
+    """
+    for layer, grow, space in (("hvi", "difftap.22", "difftap.23"), ("hvntm", "hvntm.3", "hvntm.6a")):
+        gap = row.y0 - rule(grow) - tap_top
+        if gap < rule(space):
+            raise RuleError(space, f"the {layer} of the {row.kind} row lies {um(gap)} um from its tap, "
+                            f"under {um(rule(space))} um")
+
+
 def draw_devices(cell, rows, gate_nets, gate_sides, body_nets, source, drain):
     """Rows side by side with their taps, joined by the source bus below and the drain bus above."""
+    for row in rows:
+        if row.kind in THICK:
+            clear_of_tap(row, TAP)
     pads = []
     for row, gate, side in zip(rows, gate_nets, gate_sides):
         row.draw(cell)
@@ -280,12 +315,12 @@ def draw_devices(cell, rows, gate_nets, gate_sides, body_nets, source, drain):
 
 
 def mos(kind, w, l, fingers=1, name=None):
-    """One nfet_01v8 or pfet_01v8 of total width w in fingers, with its body tap below.
+    """One nfet_01v8, pfet_01v8 or nfet_g5v0d10v5 of total width w in fingers, with its body tap below.
 
     Ports D G S B. Sources and drains alternate from the left, starting with a source.
     """
     kind = check_kind(kind)
-    finger, length = finger_width(w, fingers), gate_length(l)
+    finger, length = finger_width(w, fingers), gate_length(l, kind)
     cell = Cell(name or f"{kind}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p"), ("D", "G", "S", "B"))
     cell.use("INOUT", "ANALOG", "D", "S", "B")
     cell.use("INPUT", "ANALOG", "G")
@@ -461,22 +496,26 @@ def tie_source(cell, source_bus, tap_metal):
     cell.add("met1", source_bus[0], tap_metal[3], source_bus[2], source_bus[1])
 
 
-def inverter(wn, wp, l, gap=None, name=None):
+def inverter(wn, wp, l, gap=None, name=None, source="VSS"):
     """An nfet and a pfet of one finger each, input A on the left and output Y on top.
 
     The rows stand side by side as in the transmission gate, gap um apart (the least
     by default), and each source is tied to its body tap. At the least gap one poly
     bar runs over both gates. Any wider, each gate has its own bar and the two are
     joined on met1, so that only met1 crosses the space between the rows.
+
+    The nfet's source is on source, and tied to its tap only where that is VSS; any
+    other source net becomes a port of its own.
     """
     length = gate_length(l)
     n_finger, p_finger = finger_width(wn, 1), finger_width(wp, 1)
     space = side_gap(gap)
-    cell = Cell(name or f"inv_n{wn:g}_p{wp:g}_l{l:g}".replace(".", "p"), ("A", "Y", "VDD", "VSS"))
+    ports = ("A", "Y", "VDD", "VSS") + (() if source == "VSS" else (source,))
+    cell = Cell(name or f"inv_n{wn:g}_p{wp:g}_l{l:g}".replace(".", "p"), ports)
     cell.use("INPUT", "SIGNAL", "A")
     cell.use("OUTPUT", "SIGNAL", "Y")
 
-    nfet = device_row("nfet", 0, n_finger, length, 1, "VSS", "Y")
+    nfet = device_row("nfet", 0, n_finger, length, 1, source, "Y")
     pfet = device_row("pfet", nfet.x1 + space, p_finger, length, 1, "VDD", "Y")
     nfet.draw(cell)
     pfet.draw(cell)
@@ -495,13 +534,14 @@ def inverter(wn, wp, l, gap=None, name=None):
 
     drain_y = pad[3] + rule("m1.2")
     bus(cell, nfet.strips("Y") + pfet.strips("Y"), drain_y, drain_y + BUS, "Y", (nfet.y0, drain_y + BUS))
-    for row, net, x0 in ((nfet, "VSS", pad[0]), (pfet, "VDD", p_pad[0] if p_pad else pfet.x0)):
-        source = bus(cell, row.strips(net), SOURCE_BUS_Y, SOURCE_BUS_Y + BUS, net, (SOURCE_BUS_Y, DIFF_Y))
-        _, metal = tap(cell, row.kind, x0, row.x1, 0, net)
-        tie_source(cell, source, metal)
+    for row, net, body, x0 in ((nfet, source, "VSS", pad[0]), (pfet, "VDD", "VDD", p_pad[0] if p_pad else pfet.x0)):
+        rail = bus(cell, row.strips(net), SOURCE_BUS_Y, SOURCE_BUS_Y + BUS, net, (SOURCE_BUS_Y, DIFF_Y))
+        _, metal = tap(cell, row.kind, x0, row.x1, 0, body)
+        if net == body:
+            tie_source(cell, rail, metal)
     nwell(cell, p_pad[0] if p_pad else pfet.x0, 0, pfet.x1, pfet.top)
 
-    cell.devices += finger_devices("XN", ("Y", "A", "VSS", "VSS"), "nfet", n_finger, l, 1)
+    cell.devices += finger_devices("XN", ("Y", "A", source, "VSS"), "nfet", n_finger, l, 1)
     cell.devices += finger_devices("XP", ("Y", "A", "VDD", "VDD"), "pfet", p_finger, l, 1)
     return cell
 
