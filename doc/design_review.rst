@@ -330,6 +330,78 @@ conversion bench. T6 comes with the LEF.
        0.0004 LSB at ff 85 C, ss -40 C and tt 27 C on both sizes
        (``doc/cdac8.rst``).
 
+Fourth reading
+--------------
+
+A fourth reading, of the supply range and the bootstrapped input switch that replaces
+the VIN transmission gates, raised five cases (B1 to B5). Each is a case of the boot
+bench on the extracted driver (``doc/bootstrap.rst``), in ``signoff run`` at both sizes
+on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The capacitor charges only while SAMP is low. With SAMP and RST high through
+       the supply's ramp at ss -40 C and 1.62 V, SAMPX stood at 0.38 V 1.9 us later,
+       and bit 7's plate was 90 LSB wrong. A 2 ns low pulse left SAMPX 0.4 V short.
+     - high
+     - SAMP must be low for at least 10 ns after VDD enters its range. XMV, from UP
+       to VDD, is 2/0.5 um and charges the 12 x 12 um capacitor within 2 ns.
+     - Our row ``startup_error`` (0.25 LSB) on the 10 ns case at all eleven
+       corners, and the 2 ns case printed beside it. Both read at most 0.0001 LSB on
+       both sizes. The power-up case of the conversion bench comes with the driver
+       in the block (``babka:part:bootstrap_in_block``).
+   * - B2
+     - XMV at 0.15 um leaks SAMPX away through a long sample at ff 85 C, 22 mV/us:
+       a 100 us sample at 1.62 V ended 14.6 LSB wrong.
+     - high
+     - XMV at L = 0.5 um, and SAMP high for at most 10 us.
+     - Our row ``hold_error`` (0.25 LSB): 10 us of SAMP with VIN stepped from 1.2 to
+       1.1 V in the last 100 ns, at all eleven corners including ``ff_85_lv``. It
+       reads at most 0.00002 LSB.
+   * - B3
+     - The driver overstressed its own devices at 1.8 V. A thin-oxide cascode saw
+       2.28 V as SAMP fell, LP was pulled to -0.43 V as SAMP rose, and the TOP reset
+       nfet reached 1.96 V when VIN = 0 followed plates at VREF.
+     - high
+     - The thick-oxide cascode (nfet_g5v0d10v5, 1/0.5). LP held at VSS by a 4 um XMG
+       until SAMPX has risen, through an L = 1 um inverter into a 4 x 4 um MIM. XMX
+       at 1/0.5, so SAMPX rises in about 1 ns and the plates' fall pulls TOP less far
+       below VCM. XMV at 2 um, so UP follows SAMPX down as SAMP falls.
+     - Our row ``stress`` (1.95 V) on every thin-oxide device of the driver, the VIN
+       nfets and the reset nfets, from each rise of SAMP to 10 ns after its fall, at
+       all eleven corners: 1.914 V (u6) and 1.936 V (u8) at worst. Our row
+       ``stress_thick`` (5.0 V) holds the cascode, at 2.72 V at worst.
+       ``tests/test_boot.py`` holds the figure's reading.
+   * - B4
+     - At 1.98 V every device with VDD across it is over 1.95 V in steady state.
+     - high
+     - The supply range is 1.60 to 1.95 V. Our corners ``ss_m40_lv`` and
+       ``ff_85_lv`` at 1.60 V judge every row without a corner list, and
+       ``stress_high`` holds the stress figure at ff -40 C and 1.95 V.
+     - ``stress_high`` reads 2.056 V on both sizes and is listed in
+       ``signoff/pending`` as out of reach, with the analysis and the three attempts
+       of ``doc/attempts/``. The block's rows hold at the new corners on the
+       extracted block.
+   * - B5
+     - The quoted trial drove 8 um of gate on a grounded plate from an ideal 300 fF,
+       where SAMPX drives 15 um (u6) and 30 um (u8) from a MIM of 259 to 334 fF.
+     - low
+     - The boot bench carries the block's bits 7 to 4, TOP with its reset and MID
+       with the LSB side, on the extracted driver.
+     - ``tests/test_boot_hand.py`` works out the boost by hand from the extracted
+       capacitances and a separate run of the gate charge, at VIN = 0 and 1.2 V, and
+       holds it to the bench within 3%. At tt 27 C it gives 0.9191 against 0.9091
+       and 0.8829 against 0.8768 on u6, and 0.8696 against 0.8648 and 0.8174
+       against 0.8157 on u8.
+
 Notes on the second reading
 ---------------------------
 

@@ -3,10 +3,12 @@ Transistor tiles
 
 ``tiles/mos.py`` draws nfet_01v8 and pfet_01v8 devices from diffusion, poly, contacts
 and implants, and builds the transmission gate and the matched pair from the same
-rows. No kit cell or PCell is used. Every width is the total of a device's fingers,
-as in the schematics, and each finger is ``w / fingers`` wide. A finger under 0.42 um
-(the first model bin, ``difftap.2``), a gate under 0.15 um (``poly.1a``) or a size off
-the 5 nm grid (``x.1b``) raises an error that names the rule, and nothing is drawn.
+rows. It also draws the thick-oxide nfet_g5v0d10v5 as a single device. No kit cell or
+PCell is used. Every width is the total of a device's fingers, as in the schematics,
+and each finger is ``w / fingers`` wide. A finger under 0.42 um (the first model bin,
+``difftap.2``), a gate under 0.15 um (``poly.1a``, 0.5 um and ``poly.13`` for the
+thick-oxide nfet) or a size off the 5 nm grid (``x.1b``) raises an error that names
+the rule, and nothing is drawn.
 
 The finger row
 --------------
@@ -40,7 +42,7 @@ contacted tap (Magic's nwell.4).
      - Devices
    * - ``mos``
      - D G S B
-     - one nfet_01v8 or pfet_01v8
+     - one nfet_01v8, pfet_01v8 or nfet_g5v0d10v5
    * - ``tgate``
      - A B EN ENB VDD VSS
      - nfet from A to B, gate EN, body VSS; pfet from A to B, gate ENB, body VDD
@@ -57,6 +59,95 @@ on VREF is this tile with VDD tied to VREF. An even finger count puts A on both 
 of each row and on one more diffusion than B, so A carries the larger junction
 capacitance. The block's slices connect A to the reference or input side and B to
 the bottom plate.
+
+The thick-oxide nfet
+--------------------
+
+``mos("nfet_g5v0d10v5", w, l, fingers)`` draws sky130_fd_pr__nfet_g5v0d10v5, the nfet
+with the 5 V gate oxide, exactly as ``mos("nfet", ...)`` draws nfet_01v8: the same row,
+tap, buses, gate pad and ports D G S B, and a name such as
+``nfet_g5v0d10v5_w1_l0p5_f1``. The bootstrap driver uses one at 1/0.5 um as a cascode
+that sees up to about 3 V from drain to source, more than a 1.8 V gate oxide may take.
+
+The row adds the thick-oxide marker hvi (75/20) and the tip implant hvntm (125/20),
+each a rectangle 0.185 um past the diffusion on every side. Magic builds its own hvi
+and hvntm that way, and the manual asks only 0.18 um of hvi. Both shapes belong to
+the row, so a tile that places the device through ``Cell.merge``, or draws a ``Row``
+of kind ``nfet_g5v0d10v5`` itself, carries them along. The gate geometry is that of
+the thin devices, since the MV rules for contacts, poly past the diffusion and gate
+endcap are the same. The gates of a multi-finger row stand 0.28 um apart.
+
+The body tap stays outside the hvi, so it is an ordinary LV p+ tap in the substrate.
+The body sits at VSS, so the tap needs no thick oxide, and an LV tap avoids the 0.37 um
+from n+ diffusion to an MV p+ tap and the hvntm cut-out round it. The tap's top edge
+lies 0.295 um below the hvi and hvntm, and ``draw_devices`` refuses a thick row whose
+hvi comes nearer its tap than ``difftap.23`` or whose hvntm comes nearer than
+``hvntm.6a``.
+
+The 1/0.5 um cell is 1.80 x 2.74 um (4.9 um2), and the extraction gives it 0.85 fF of
+wiring capacitance between its four nets. It and the 2/0.5 um device in two fingers
+pass drc in KLayout and Magic, lvs against sky130_fd_pr__nfet_g5v0d10v5 and pex.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Value
+     - Set by
+   * - ``poly.13`` gate length
+     - 0.5 um
+     - Magic, and the first model bin
+   * - ``difftap.2`` width of a finger
+     - 0.42 um
+     - the first model bin
+   * - ``difftap.14`` diffusion width inside hvi
+     - 0.29 um
+     - Magic
+   * - ``difftap.15a`` diffusion spacing inside hvi
+     - 0.3 um
+     - Magic
+   * - ``difftap.15b`` n+ diffusion to p+ tap inside hvi
+     - 0.37 um
+     - Magic
+   * - ``difftap.22`` hvi enclosure of the diffusion
+     - 0.185 um
+     - Magic's hvi (the manual gives 0.18 um)
+   * - ``difftap.23`` LV diffusion or tap to hvi
+     - 0.18 um
+     - the manual
+   * - ``hvi.1`` hvi width
+     - 0.6 um
+     - KLayout
+   * - ``hvi.2a`` hvi spacing
+     - 0.7 um
+     - KLayout
+   * - ``hvi.5`` hvi to any n-well
+     - 0.7 um
+     - the manual, and Magic's ``nwell_or_hvi``
+   * - ``hvntm.1`` hvntm width
+     - 0.7 um
+     - KLayout, and Magic on its own hvntm
+   * - ``hvntm.2`` hvntm spacing
+     - 0.7 um
+     - KLayout, and Magic on its own hvntm
+   * - ``hvntm.3`` hvntm enclosure of the n+ diffusion
+     - 0.185 um
+     - Magic's hvntm, and the manual
+   * - ``hvntm.6a`` hvntm to p+ tap
+     - 0.185 um
+     - the manual, and Magic on an MV p+ tap
+
+Note that the signoff run does not check every row of this table on our GDS. The
+KLayout deck checks only the hvi and hvntm widths and spacings. Magic reads hvi into
+its MV device types and checks those, but not the drawn hvi itself, so a trial cell
+with an n-well 0.65 um from the hvi, an LV tap 0.1 um from it or an hvi only 0.1 um
+past the diffusion passed both decks. What Magic does check near the device is 0.825
+um from the MV diffusion to an LV n-well, 0.27 um from LV diffusion or tap to the MV
+diffusion and 0.36 um between LV and MV n+ diffusion. Every rule in the table is kept
+by construction, which also meets these. A tile that places the device must itself keep
+LV diffusion and taps 0.18 um from its hvi, n-wells 0.7 um from it and any other hvi
+or hvntm 0.7 um away. Two thick rows closer than 1.07 um should share one hvi and one
+hvntm drawn over both.
 
 The matched pair
 ----------------

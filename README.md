@@ -19,12 +19,13 @@ that names the rule as the kit's DRC deck does (`capm.1: capm w = 0.995 um, unde
 | Capacitor array | `tiles.cc_array(name, w, l, pitch, core, groups, nodes)` | `cc_array_u6`, `cc_array_u8`, the block's 8 x 8 map |
 | Via stack | `tiles.via_stack(bottom, top, width, height)` | `via_li1_met5`, `via_met2_met4` |
 | Strap | `tiles.strap(bottom, top, width, length)` | `strap_met1_met2`, `strap_met3_met4` |
-| Transistor | `tiles.mos(kind, w, l, fingers)` | `nfet_w1_l0p15_f1`, `nfet_w4_l0p15_f4`, `pfet_w2_l0p5_f1`, `pfet_w8_l0p15_f4` |
+| Transistor | `tiles.mos(kind, w, l, fingers)` | `nfet_w1_l0p15_f1`, `nfet_w4_l0p15_f4`, `pfet_w2_l0p5_f1`, `pfet_w8_l0p15_f4`, `nfet_g5v0d10v5_w1_l0p5_f1` (thick oxide) |
 | Transmission gate | `tiles.tgate(wn, wp, l, fingers)` | `tgate_n1_p1_l0p15_f1`, `tgate_n4_p8_l0p15_f4` |
 | Matched pair | `tiles.pair(w, l, fingers, pattern)` | `pair_abba_w4_l0p5_f4`, `pair_inter_w2_l0p5_f2` |
 | Guard ring | `tiles.guard_ring(kind, inner_box, width)` | `ring_ptap_4x3_w0p29`, `ring_ptap_20x12_w0p65`, `ring_nwell_4x3_w0p29`, `ring_nwell_20x12_w0p65` |
 | Switch slice | `tiles.switch_slice(units, sample, fingers)` | `switch_slice_b7_u6`, `switch_slice_b0_u6`, `switch_slice_b7_u8`, `switch_slice_b0_u8` |
 | Reset | `tiles.reset(w_top, w_mid, l)` | `reset_u6`, `reset_u8` |
+| Bootstrap driver | `tiles.bootstrap(load_um, cap_side)` | `bootstrap_u6` (15 um of load), `bootstrap_u8` (30 um of load) |
 
 `tiles.mim_capacitance(w, l, cap)` gives one unit's capacitance and relative mismatch
 sigma from the kit's model at the nominal, high or low cap corner. The benches read
@@ -69,6 +70,15 @@ post script `benches/convert.py`) runs a whole conversion at 67.5 mV and 1.1975 
 deciding each trial from V(TOP) against VCM, and holds the final code and TOP's drift
 to our own rows; `doc/cdac8.rst` gives its figures.
 
+The bootstrap driver makes SAMPX, the gate of the VIN nfets that replace the VIN
+transmission gates, from a 12 x 12 um MIM charged to VDD, so that the switches stay on
+over the whole input range down to a 1.60 V supply. Its boot bench
+(`benches/boot_u6.sp` and `boot_u8.sp`, written by `cdac/boot.py`, with the post script
+`benches/boot.py`) runs the extracted driver on a copy of the block's bits 7 to 4 and
+prints the sampling error, the boost, the largest voltage across any device, and the
+errors after a power-up and a 10 us sample. `doc/bootstrap.rst` gives the schematic,
+its operation and its figures at every corner. The driver is not in cdac8 yet.
+
 Every listed cell has a LEF abstract at both unit sizes, committed under `lef/u6/`
 and `lef/u8/` and written by `tiles/lef.py` from the same geometry as the GDS. Its
 pins meet their layers' width and area rules, every other metal and cut is an
@@ -88,7 +98,7 @@ make          # Python packages into build/venv, every layout into build/UNIT/gd
 make test     # the tests, the model bench, our connectivity check on every via stack, strap
               # and guard ring, the ring check on every guard ring, OpenROAD's reading of
               # the committed LEFs, then the settle, sampling, vxx and conversion figures
-              # of the block's schematic at both sizes
+              # of the block's schematic and the boot figures of the driver's, at both sizes
 ```
 
 `make lef` writes the LEF abstracts alone, `make lef-update` copies them into `lef/`
@@ -96,16 +106,17 @@ to be committed after a layout change, and `make lef-check` reads the committed 
 into OpenROAD over the kit's technology LEF.
 
 `make netlist` rewrites the committed schematics under `netlist/` from the sizing
-plan, `make decks` the V_xx and conversion decks, and `make rings` runs the ring check alone on the rings already built. `make
+plan, `make decks` the V_xx, conversion and boot decks, and `make rings` runs the ring check alone on the rings already built. `make
 coupling` extracts the block's array at both sizes and prints its coupling report,
 `make ron` extracts both transmission gates and writes their on-resistance table
 (`doc/tgate_ron.rst`), and `make sample-switch` runs the schematic-level sampling
 study of `doc/design_review.rst`. `make settle`, `make sampling`, `make handoff`,
-`make bits`, `make vxx` and `make convert` run the block's benches on its schematic
-at both sizes through `signoff sim`: the MSB and carry settling, the sampling error
+`make bits`, `make vxx`, `make convert` and `make boot` run the benches on the
+schematics at both sizes through `signoff sim`: the MSB and carry settling, the sampling error
 after 100 ns, TOP and MID through the hand-off to the MSB trial at ff 85 C and
-ss -40 C, each bit's switch settling, and the V_xx codes and whole conversions at
-tt 27 C, ss -40 C and ff 85 C. `make sweep` runs all 256 codes and the short code set
+ss -40 C, each bit's switch settling, the V_xx codes and whole conversions at
+tt 27 C, ss -40 C and ff 85 C, and the bootstrap driver at both low-supply corners and
+at ff -40 C. `make sweep` runs all 256 codes and the short code set
 on the extracted block at all nine corners on both sizes and prints them side by side
 (`doc/vxx.rst`); it takes several minutes and is not part of `make test`. `make
 mid-metal` builds a copy of the project with the MID-metal fault and lists its alpha
