@@ -93,9 +93,9 @@ settle sampling handoff bits vxx convert boot: $(VENV)/installed
 	done; \
 	exit $$status
 
-# The settle, sampling and V_xx figures of both sizes, for make test. Every run
-# folder's post script must print each figure, and a missed row does not fail
-# here, because signoff run judges the rows.
+# The settle, sampling, V_xx, conversion and boot figures of both sizes, for make test.
+# Every run folder's post script must print each figure, and a missed row does not
+# fail here, because signoff run judges the rows.
 FIGURES := settle:msb_settle_ns sampling:sampling_error_lsb vxx:inl_lsb vxx:inl_error_lsb convert:code_error \
            boot:boot_error_lsb boot:stress_v boot:hold_error_lsb
 FIGURE_BENCHES := settle sampling vxx convert boot

@@ -142,6 +142,8 @@ BOOT_CAP = 12.0
 # XMX at 1/0.5 slows SAMPX's rise to about 1 ns, so the plates' fall from VREF to
 # VIN = 0 pulls TOP less far below VCM against the reset nfet; at 2/0.15 the reset
 # sees 2.00 V from gate to drain at ff -40 C.
+# XMG at 4 um keeps LP within 0.1 V of VSS while SAMPX draws its charge from UP, and
+# XMV at 2 um takes UP back to VDD as fast as the cascode takes SAMPX down.
 # SAMPBD is SAMPB delayed by an L = 1 um inverter into a 4 x 4 um MIM, so the lower
 # plate is held at VSS until SAMPX has risen; without the MIM that inverter's output
 # overshoots the rails by 0.2 to 0.5 V as SAMPB switches.

@@ -1,12 +1,13 @@
 Bootstrap driver
 ================
 
-The VIN switches of bits 7 to 4 are nfets whose gates share one net, SAMPX. The
-driver (``tiles.bootstrap``, cells ``bootstrap_u6`` and ``bootstrap_u8``) holds SAMPX
-at VSS while SAMP is low, and while SAMP is high lifts it to VIN plus most of VDD, so
-every VIN nfet sees nearly the same gate drive whatever the input. This replaces the
-VIN transmission gates, which have neither device on between 0.9 and 1.05 V once the
-supply falls to 1.62 V at ss -40 C. The two cells are drawn alike. They differ in the
+In the plan the VIN switches of bits 7 to 4 become nfets whose gates share one net,
+SAMPX. The driver (``tiles.bootstrap``, cells ``bootstrap_u6`` and ``bootstrap_u8``)
+holds SAMPX at VSS while SAMP is low, and while SAMP is high lifts it to VIN plus most
+of VDD, so every VIN nfet sees nearly the same gate drive whatever the input. The
+nfets are to replace the VIN transmission gates, which have neither device on between
+0.9 and 1.05 V once the supply falls to 1.62 V at ss -40 C. The driver is signed off
+as a tile and is not in cdac8 yet. The two cells are drawn alike. They differ in the
 load they are checked against: 15 um of VIN nfet gate on u6 and 30 um on u8.
 
 Schematic
@@ -98,12 +99,20 @@ While SAMP is low, SAMPB is high: XMS and the cascode hold SAMPX at VSS, XMG hol
 at VSS, and XMV charges UP to VDD. XMP holds P at VDD, so XMX is off.
 
 When SAMP rises, XMS opens and XMN takes P down to LP, which XMG still holds at VSS.
-XMX turns on and UP shares its charge with SAMPX, which rises to a fraction of VDD
-within about 1 ns. XMI turns on with it. About 1.5 ns after SAMP (at tt 27 C) SAMPBD
-falls and XMG releases LP, which XMI then takes to VIN. The capacitor lifts UP and
+XMX turns on and UP shares its charge with SAMPX, which reaches 90% of its level
+1.5 ns (u6) or 2.4 ns (u8) after SAMP at tt 27 C, and 2.5 ns or 4.2 ns at ss -40 C
+and 1.60 V. XMI turns on with it. SAMPBD falls 4.3 ns after SAMP at tt 27 C, 3.4 ns at
+ff -40 C and 9.4 ns at ss -40 C and 1.60 V, and XMG releases LP, which XMI then takes
+to VIN. The capacitor lifts UP and
 SAMPX by the same step, and P follows LP through XMN. SAMPX thus stands at VIN plus
 the boost for the rest of the sample, and every VIN nfet of the block settles its
 plate to VIN.
+
+Until XMG lets go, XMI and XMG join VIN to VSS through 6 um of nfet. On the extracted
+u6 driver at tt 27 C and VIN = 1.2 V this draws 0.7 mA from VIN at its peak and about
+2.2 pC a sample besides the plates' charge (the boot deck of ``signoff run`` rerun with
+VIN's current written out). The block's VIN source supplies it along with the plates'
+charge, at the start of the sample, so it costs no accuracy at the end.
 
 When SAMP falls, SAMPB rises and XMS pulls the cascode's source to VSS. The cascode
 takes SAMPX down from VIN plus the boost, and XMP turns XMX off. The VIN nfets and XMI
@@ -127,7 +136,8 @@ the bench showed (``doc/design_review.rst``, B1 to B5).
 * LP is held at VSS until SAMPX has risen. When XMG let go with SAMP, the charge that
   SAMPX draws from UP pulled LP, and P with it, to -0.43 V (B3). Held by a 1 um XMG it
   still dipped to -0.2 V, since SAMPX's charging current returns through XMG. At 4 um
-  the dip is 25 mV.
+  LP stays above -0.1 V at every corner, and P above -0.1 V (-95 mV and -92 mV at
+  ss -40 C and 1.60 V on u6, in the runs of the figures below).
 * XMX is 1/0.5 rather than the plan's 2/0.15, which slows SAMPX's rise to about 1 ns.
   At full speed the plates fall from VREF to VIN = 0 so fast that TOP, held by the
   reset nfet, dips far enough below VCM to put 2.00 V from gate to drain on that nfet
@@ -454,9 +464,9 @@ lowest at the low cap corners, where C_boot is 259 fF, and on u8, whose 30 um of
 takes twice the gate charge. It falls from VIN = 0 to 1.2 V by 3.6% (u6) and 5.7%
 (u8), because the VIN nfets' gates start that sample 1.2 V below their channels and
 take that charge as well. The largest plate error is 0.0056 LSB, on u8 at ss -40 C and
-1.60 V. No start-up or hold case moves a plate by more than 0.0001 LSB: the 2/0.5 XMV
-charges the capacitor within 2 ns even at ss -40 C and 1.60 V, and at L = 0.5 um it
-leaks too little to move SAMPX in 10 us.
+1.60 V. No start-up or hold case moves a plate by more than 0.0001 LSB. A 2 ns low pulse
+after the supply's ramp charges the capacitor enough for the first sample, and at
+L = 0.5 um XMV leaks too little to move the plates in 10 us.
 
 The stress peaks stay at 1.94 V or under at 1.80 V and at 1.77 V or under at 1.60 V.
 At 1.80 V the peaks come from three places, each within 0.15 V of VDD: SAMP's edge

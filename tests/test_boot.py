@@ -10,7 +10,6 @@ from bench_loader import load_bench
 from cdac import boot, plan
 from cdac.boot import BITS, FULL_STEPS, PS, Timing
 from cdac.measure import MeasureError
-from cdac.settle import read_trace
 
 from conftest import ROOT
 

@@ -5,8 +5,7 @@ from dataclasses import dataclass
 from .cell import Cell, Device, moved
 from .kit import cut_between, half_on_grid, rule, to_nm, um
 from .mim import MODEL, UnitShapes, mim_capacitance, unit_shapes
-from .mos import (BAR_GAP, BUS, DIFF_Y, LANDING, MODELS, PAD, SOURCE_BUS_Y, VIA, bus, centre, device_row,
-                  finger_width, gate_length, inverter, mos, nwell, side_gap, tap, tie_source)
+from .mos import BUS, DIFF_Y, LANDING, PAD, VIA, centre, inverter, mos, tie_source
 from .ring import CLEAR, grow, guard_ring
 from .switch import RING, TAP_TO_WELL, TRACK, split_part
 from .vias import cut_array, via_stack
