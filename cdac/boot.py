@@ -10,7 +10,7 @@ from . import plan
 from .measure import MeasureError
 from .schematics import FET, MIM
 from .settle import column, read_trace, value_at
-from .vxx import RELTOL
+from .vxx import RELTOL, check_timing
 
 LEVELS = (0.9, 0.95, 1.0, 1.05, 1.1)
 STARTS = (0.0, 1.2)
@@ -47,13 +47,7 @@ class Timing:
     after: int = 10000
 
     def __post_init__(self):
-        for name in ("edge", "low", "sample", "vin_edge", "ramp", "settle", "hold", "step", "after"):
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
-                raise ValueError(f"{name} must be a whole number of ps above 0, not {value!r}")
-        if not self.pulses or any(isinstance(pulse, bool) or not isinstance(pulse, int) or pulse <= self.edge
-                                  for pulse in self.pulses):
-            raise ValueError(f"each start-up pulse must be a whole number of ps over one edge, not {self.pulses!r}")
+        check_timing(self, ("low", "sample", "pulses"))
         if len(set(self.pulses)) != len(self.pulses) or any(pulse % 1000 for pulse in self.pulses):
             raise ValueError(f"the start-up pulses must be distinct whole ns, not {self.pulses!r}")
         if min(self.low, self.sample) <= 2 * self.vin_edge or not self.vin_edge < self.step < self.hold:

@@ -148,8 +148,9 @@ def require_options(args, names):
         raise MeasureError(f"give --{', --'.join(missing)}, or run under signoff")
 
 
-def post_script(argv, description, label, figures, needs=("vdd", "vref")):
-    """A bench's post script: figures(folder, *needs) of the run folder, printed as 'name = value'.
+def post_script(argv, description, label, figures, needs=("vdd", "vref"), places=4, notes=False):
+    """A bench's post script: figures(folder, *needs) of the run folder, printed as 'name = value'
+    to places decimals. With notes, figures returns the figures and lines to print after them.
 
     The folder and the corner's values come from signoff's environment or the
     command line. Returns the exit status; any failure prints why and no figure.
@@ -163,6 +164,9 @@ def post_script(argv, description, label, figures, needs=("vdd", "vref")):
     except (OSError, ValueError) as error:
         print(f"{label} failed: {error}", file=sys.stderr)
         return 1
+    found, lines = found if notes else (found, [])
     for name, value in found.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.{places}f}")
+    for line in lines:
+        print(line)
     return 0

@@ -15,12 +15,17 @@ RELTOL = 1e-5
 
 def check_timing(timing, phases):
     """Every time of a timing dataclass a whole number of ps above 0, and each of
-    phases longer than one edge."""
+    phases longer than one edge. A field may hold a tuple of times, which must not be
+    empty, and each of them is checked."""
+    times = {}
     for field in fields(timing):
         value = getattr(timing, field.name)
-        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
-            raise ValueError(f"{field.name} must be a whole number of ps above 0, not {value!r}")
-    if min(getattr(timing, phase) for phase in phases) <= timing.edge:
+        values = value if isinstance(value, tuple) else (value,)
+        if not values or any(isinstance(time, bool) or not isinstance(time, int) or time <= 0 for time in values):
+            raise ValueError(f"{field.name} must be a whole number of ps above 0, or a tuple of them, "
+                             f"not {value!r}")
+        times[field.name] = values
+    if min(min(times[phase]) for phase in phases) <= timing.edge:
         raise ValueError("each phase must be longer than one edge")
 
 

@@ -491,14 +491,15 @@ together is the same after as before:
 * every extracted wiring capacitor from UP or SAMPX to another net, with that net's
   voltage before and after (VSS, VDD and VIN stand still, SAMP rises, SAMPB and P fall,
   LP rises to VIN),
-* the gate charge of the VIN nfets, XMI and XMV from 0 V to V with their channels at
-  VIN, from a second ngspice run of those devices alone at tt 27 C.
+* the gate charge of the VIN nfets and XMI from 0 V to V with their channels at VIN,
+  and of XMV with its channel at VDD, from a second ngspice run of those devices
+  alone at tt 27 C.
 
 Where C_gate and C_wire are small against C_boot, V/VDD at VIN = 0 reduces to
 C_boot/(C_boot + C_gate + C_wire). At VIN = 1.2 V the gate charge counts from 1.2 V
 below the channel, which is where the boost loses its share. The hand figure leaves
-out XMC's drain and the junctions of XMV and XMX, about 2 fF, so it reads a little
-high:
+out XMC's drain and the junctions of XMV and XMX, and takes XMV's channel to stay at
+VDD, P to follow VIN and CAS to stand still. It reads within 1.2% of the bench:
 
 .. list-table::
    :header-rows: 1
@@ -510,19 +511,19 @@ high:
    * - ``bootstrap_u6``
      - 0 V
      - 0.9091
-     - 0.9191
+     - 0.9121
    * - ``bootstrap_u6``
      - 1.2 V
      - 0.8768
-     - 0.8829
+     - 0.8699
    * - ``bootstrap_u8``
      - 0 V
      - 0.8648
-     - 0.8696
+     - 0.8631
    * - ``bootstrap_u8``
      - 1.2 V
      - 0.8157
-     - 0.8174
+     - 0.8060
 
 A capacitor of half its size or a load of twice its width moves the hand figure by 7%
 or more, so the 3% of the test catches either.

@@ -398,8 +398,8 @@ on 2026-12-25.
        with the LSB side, on the extracted driver.
      - ``tests/test_boot_hand.py`` works out the boost by hand from the extracted
        capacitances and a separate run of the gate charge, at VIN = 0 and 1.2 V, and
-       holds it to the bench within 3%. At tt 27 C it gives 0.9191 against 0.9091
-       and 0.8829 against 0.8768 on u6, and 0.8696 against 0.8648 and 0.8174
+       holds it to the bench within 3%. At tt 27 C it gives 0.9121 against 0.9091
+       and 0.8699 against 0.8768 on u6, and 0.8631 against 0.8648 and 0.8060
        against 0.8157 on u8.
 
 Notes on the second reading

@@ -1,65 +1,53 @@
 import os
-import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
-from cdac import plan
+from cdac import coupling, plan
 from cdac.boot import BITS
-from cdac.measure import SPICEINIT, read_named
-from tiles import mim_capacitance
+from cdac.measure import read_named, run_ngspice
+from cdac.schematics import FET
 
 from conftest import signoff_sim
 
 VDD = 1.8
 # The boost ratio by hand, from the charge that UP and SAMPX hold before and after
 # SAMP rises, against the boot bench on the extracted driver at tt 27 C. The hand
-# figure leaves out XMC's drain and the junctions of XMV and XMX, and takes P to VIN
-# and CAS to stand still, about 2 fF in all, so it reads up to 1% high; 3% still
-# catches a capacitor of half its size or a load of twice its width.
+# figure leaves out XMC's drain and the junctions of XMV and XMX, takes XMV's channel
+# to stand at VDD, P to follow VIN and CAS to stand still, and reads within 1.2% of
+# the bench either way; 3% still catches a capacitor of half its size or a load of
+# twice its width.
 TOLERANCE = 0.03
 
-# Before and after: each net's voltage, VIN given, while the driver's nets go from
-# UP at VDD and SAMPX at VSS to both at V
+
 def far_levels(vin):
-    return {"VSS": (0, 0), "VDD": (VDD, VDD), "VIN": (vin, vin), "SAMP": (0, VDD), "sampb": (VDD, 0),
-            "sampd": (0, VDD), "sampbd": (VDD, 0), "lp": (0, vin), "p": (VDD, vin), "cas": (0, 0)}
+    """Each net's voltage before and after, while UP goes from VDD and SAMPX from VSS to V."""
+    return {"VSS": (0, 0), "VDD": (VDD, VDD), "VIN": (vin, vin), "SAMP": (0, VDD), "SAMPB": (VDD, 0),
+            "SAMPD": (0, VDD), "SAMPBD": (VDD, 0), "LP": (0, vin), "P": (VDD, vin), "CAS": (0, 0)}
 
 
-BOOSTED = {"up": VDD, "SAMPX": 0.0}
+BOOSTED = {"UP": VDD, "SAMPX": 0.0}
 
 
-def subcircuit(text, name):
-    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
-    assert match, f"no subcircuit {name} in the run's cells"
-    return match.group(0).splitlines()
+def driver_capacitance(text, unit):
+    """C_boot, and (boosted net, far net, F) of every extracted capacitor on UP or SAMPX
+    but the one between them."""
+    units, couplings = coupling.read(text, plan.boot_name(unit))
+    boot = [value for capm, met3, value in units if (capm, met3) == ("UP", "LP")]
+    assert len(boot) == 1, f"{len(boot)} MIMs from UP to LP in the extracted driver"
+    caps = []
+    for pair, value in couplings.items():
+        boosted = pair & set(BOOSTED)
+        if len(boosted) == 1:
+            (near,), (far,) = boosted, pair - boosted
+            caps.append((near, far, value))
+    return boot[0], caps
 
 
-def wiring(lines):
-    """(boosted net, far net, F) of every extracted capacitor on UP or SAMPX but between them."""
-    found = []
-    for line in lines:
-        fields = line.split()
-        if not fields or not fields[0].startswith("C"):
-            continue
-        first, second, value = fields[1], fields[2], float(fields[3])
-        if first in BOOSTED and second in BOOSTED:
-            continue
-        if first in BOOSTED or second in BOOSTED:
-            boosted, far = (first, second) if first in BOOSTED else (second, first)
-            found.append((boosted, far, value))
-    return found
-
-
-def boot_capacitor(lines):
-    for line in lines:
-        fields = line.split()
-        if fields and "cap_mim_m3_1" in line and fields[1:3] == ["up", "lp"]:
-            size = dict(field.split("=") for field in fields[4:])
-            return mim_capacitance(float(size["w"]), float(size["l"]))[0]
-    raise AssertionError("no MIM from up to lp in the extracted driver")
+def gate_line(name, device, nets):
+    """The plan's device of that name with its gate on SAMPX's node g."""
+    kind, w, l, *_ = plan.BOOT_DEVICES[device]
+    return f"{name} {nets} {FET[kind]} W={w:g} L={l:g}"
 
 
 def gate_charge(folder, unit, vin):
@@ -74,8 +62,8 @@ def gate_charge(folder, unit, vin):
         f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
         ".temp 27",
         *load,
-        "xmi d g d 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15",
-        "xmv vdd g vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5",
+        gate_line("xmi", "XMI", "d g d 0"),
+        gate_line("xmv", "XMV", "vdd g vdd vdd"),
         f"vdd vdd 0 {VDD}",
         f"vd d 0 {vin}",
         "vg g 0 pwl(0 0 30n 3)",
@@ -87,10 +75,7 @@ def gate_charge(folder, unit, vin):
         ".end",
     ]
     (folder / "charge.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    run = subprocess.run(["ngspice", "-b", "charge.sp"], cwd=folder, capture_output=True, text=True,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert run.returncode == 0, run.stdout + run.stderr
+    run_ngspice(folder, "charge.sp")
     table = np.loadtxt(folder / "charge.txt")
     return table[:, 1], table[:, 3]
 
@@ -117,8 +102,6 @@ def by_hand(boot, caps, charge, vin):
 
 @pytest.fixture(scope="module", params=sorted(plan.UNITS))
 def extracted_run(request, tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     unit = request.param
     folder = tmp_path_factory.mktemp(f"boot_hand_{unit}")
     run = signoff_sim("boot", ["tt_27"], folder / "out", unit, schematic=False)["tt_27"]
@@ -130,9 +113,8 @@ def extracted_run(request, tmp_path_factory):
 def test_boost_against_the_charge_by_hand(extracted_run, vin, figure):
     unit, folder, run = extracted_run
     simulated = read_named((run / "post.log").read_text(), figure, [figure])[figure]
-    lines = subcircuit((run / "cells.spice").read_text(), plan.boot_name(unit))
-    caps = wiring(lines)
+    boot, caps = driver_capacitance((run / "cells.spice").read_text(), unit)
     assert {far for _, far, _ in caps} <= set(far_levels(vin)), "a capacitor on UP or SAMPX to a net of no level"
-    hand = by_hand(boot_capacitor(lines), caps, gate_charge(folder, unit, vin), vin)
+    hand = by_hand(boot, caps, gate_charge(folder, unit, vin), vin)
     print(f"{unit} VIN = {vin} V: boost {simulated:.4f} simulated, {hand:.4f} by hand")
     assert hand == pytest.approx(simulated, rel=TOLERANCE)

@@ -37,7 +37,8 @@ CAPACITORS = {
 
 # gate of nfet_01v8 at L = 0.15 um taken to 2.9 V, per um of width
 LOAD_PER_UM = 1.4e-15
-# the driver's own capacitance on UP and SAMPX
+# the driver's own capacitance on UP and SAMPX: 6.2 fF of extracted wiring, and the
+# rest for its devices' gates and junctions, which the extraction leaves to the models
 OWN = 12e-15
 LEAST_DRIVE = 0.8
 
